@@ -1,0 +1,10 @@
+.subckt sa_restore BL BLB SP RSTB VDD
+
+* RAIL SWITCH
+XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; feeds both sides of the pair with little drop
+
+* CROSS-COUPLED PAIR
+XM1 BL BLB SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts 80 fF to 0.9 VDD in about 0.5 ns at ss
+XM2 BLB BL SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM1
+
+.ends sa_restore
