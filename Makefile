@@ -6,7 +6,7 @@ RTL := rtl/brasense_ctrl.sv rtl/brasense_ctrl_cosim.sv
 
 all: rtl benches
 
-rtl: build/rtl/brasense_ctrl.vvp build/rtl/trip_search.vvp
+rtl: build/rtl/brasense_ctrl.vvp build/rtl/cal_cosim.vvp
 
 build/rtl/brasense_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
@@ -17,9 +17,9 @@ benches: benches/read.sp benches/cal.sp
 benches/cal.sp: benches/make_cal.py benches/make_read.py
 	cd benches && python3 make_cal.py cal.sp
 
-build/rtl/trip_search.vvp: tb/trip_search.sv
+build/rtl/cal_cosim.vvp: tb/cal_cosim.sv tb/trip_search.sv $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -s trip_search -o $@ $<
+	iverilog -g2012 -s cal_cosim -o $@ $^
 
 benches/read.sp: benches/make_read.py
 	python3 benches/make_read.py $@

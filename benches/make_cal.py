@@ -94,16 +94,16 @@ def deck():
     out += ["VCODE4 CODE4 0 {vdd}", "VZERO ZERO 0 0",
             "ACTLIN [CLKC RSTN FORCE CODE4 ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO DOUT CLKS START] "
             "[dclk drst dforce dc4 dc3 dc2 dc1 dc0 da3 da2 da1 da0 ddin dsa dclks dstart] bench_adc",
-            "ACTRL [dclk drst dforce dc4 dc3 dc2 dc1 dc0 da3 da2 da1 da0 ddin dsa] "
-            "[" + " ".join(f"drow{i}" for i in range(15, -1, -1)) + " ddselt ddselc dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddinp ddout dcal] controller",
-            ".model controller d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/brasense_ctrl.vvp\"] delay=10p",
+            "* One Icarus instance only, because a second d_cosim instance in the same run loads no design.",
+            "ACTRL [dclk drst dforce dc4 dc3 dc2 dc1 dc0 da3 da2 da1 da0 ddin dsa dclks dstart] "
+            "[" + " ".join(f"drow{i}" for i in range(15, -1, -1)) + " ddselt ddselc dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ddinp ddout dcal"
+            " dsdone " + " ".join(f"ds{i}" for i in range(7, -1, -1)) + "] controller",
+            ".model controller d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/cal_cosim.vvp\"] delay=10p",
             "ADAC [dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcal] [QTRIM4 QTRIM3 QTRIM2 QTRIM1 QTRIM0 CALDONE] bench_dac",
             "RCALDONE CALDONE 0 1meg"]
     for i in range(5):
         out.append(f"XBTRIM{i} QTRIM{i} TRIM{i} VDDB 0 bench_buffer")
-    out += ["ASEARCH [dclks dstart dsa] [dsdone " + " ".join(f"ds{i}" for i in range(7, -1, -1)) + "] search",
-            ".model search d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/trip_search.vvp\"] delay=10p",
-            "ASDAC [dsdone " + " ".join(f"ds{i}" for i in range(7, -1, -1)) + f"] [SDONE {code_bits}] bench_dac"]
+    out += ["ASDAC [dsdone " + " ".join(f"ds{i}" for i in range(7, -1, -1)) + f"] [SDONE {code_bits}] bench_dac"]
     for i in range(8):
         out.append(f"RS{i} S{i} 0 1meg")
     out += ["RSDONE SDONE 0 1meg",

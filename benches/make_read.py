@@ -138,6 +138,7 @@ def deck():
             "save v(xcol.bl) v(xcol.blb) v(doutq) v(caldone) v(pre) v(xcol.rstb) i(vvdd) i(vvpp) i(vvblpt) i(vvblpc) i(iref)",
             f"tran 20p {stop * 1e9:.1f}n",
             "let vh = vddc/2",
+            "let split = v(xcol.bl) - v(xcol.blb)",
             "let overlap = (v(xcol.rstb) lt vh) * (v(pre) gt vh)",
             "let correct = 0", "let worst = 1", "let energy = 0", "let share_vdd = 0", "let share_vpp = 0",
             "let share_vblp = 0", "let overlap_worst = 0"]
@@ -146,22 +147,24 @@ def deck():
         data = checkerboard(address)
         toward = 1 if address < 8 else -1
         toward *= 1 if data else -1
+        window = f"from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n"
         out += [f"* read {index}: word {address}, data {data}",
-                f"meas tran sig find v(xcol.bl,xcol.blb) at={(t + 7.9e-9) * 1e9:.3f}n",
-                f"meas tran bit find v(doutq) at={(t + 19.5e-9) * 1e9:.3f}n",
-                f"meas tran qdd integ i(vvdd) from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n",
-                f"meas tran qpp integ i(vvpp) from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n",
-                f"meas tran qbt integ i(vvblpt) from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n",
-                f"meas tran qbc integ i(vvblpc) from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n",
-                f"meas tran ovl integ overlap from={t * 1e9:.3f}n to={(t + RW_PERIOD) * 1e9:.3f}n",
-                f"let signal = {toward} * sig",
+                f"meas tran sig{index} find split at={(t + 7.9e-9) * 1e9:.3f}n",
+                f"meas tran bit{index} find v(doutq) at={(t + 19.5e-9) * 1e9:.3f}n",
+                f"meas tran qdd{index} integ i(vvdd) {window}",
+                f"meas tran qpp{index} integ i(vvpp) {window}",
+                f"meas tran qbt{index} integ i(vvblpt) {window}",
+                f"meas tran qbc{index} integ i(vvblpc) {window}",
+                f"meas tran ovl{index} integ overlap {window}",
+                f"let signal = {toward} * sig{index}",
                 "if signal < worst", "  let worst = signal", "end",
-                f"if (bit gt vh) eq {data}", "  let correct = correct + 1", "end",
-                "let e_vdd = -qdd * vddc", "let e_vpp = -qpp * vpp_value", "let e_blp = -(qbt + qbc) * vddc / 2",
+                f"if (bit{index} gt vh) eq {data}", "  let correct = correct + 1", "end",
+                f"let e_vdd = -qdd{index} * vddc", f"let e_vpp = -qpp{index} * vppc",
+                f"let e_blp = -(qbt{index} + qbc{index}) * vddc / 2",
                 "let e_all = e_vdd + e_vpp + e_blp",
                 "if e_all > energy", "  let energy = e_all", "  let share_vdd = e_vdd", "  let share_vpp = e_vpp",
                 "  let share_vblp = e_blp", "end",
-                "if ovl > overlap_worst", "  let overlap_worst = ovl", "end"]
+                f"if ovl{index} > overlap_worst", f"  let overlap_worst = ovl{index}", "end"]
     out += ["let worst_mv = worst * 1000", "let energy_pj = energy * 1e12",
             "let energy_vdd_pj = share_vdd * 1e12", "let energy_vpp_pj = share_vpp * 1e12",
             "let energy_vblp_pj = share_vblp * 1e12", "let overlap_ns = overlap_worst * 1e9",
@@ -172,7 +175,7 @@ def deck():
             "echo \"energy_vpp_pj = $&energy_vpp_pj\"", "echo \"energy_vblp_pj = $&energy_vblp_pj\"",
             "echo \"rstb_pre_overlap_ns = $&overlap_ns\"", "echo \"cal_done_ns = $&cal_ns\"",
             ".endc", ".end"]
-    return "\n".join(out).replace("vpp_value", "vppc").replace(".csparam vddc={vdd}", ".csparam vddc={vdd}\n.csparam vppc={vpp}") + "\n"
+    return "\n".join(out).replace(".csparam vddc={vdd}", ".csparam vddc={vdd}\n.csparam vppc={vpp}") + "\n"
 
 
 if __name__ == "__main__":
