@@ -24,8 +24,8 @@ force_en        in  trim follows ``force_code`` instead of the stored code
 force_code[4:0] in  offset-binary trim code for production test and offset benches
 sa_out          in  latch decision, BL-referred (1 when BL is high)
 row[15:0]       out wordline selects, one-hot, low until ``cal_done``
-dsel_t          out dummy wordline select on BL
-dsel_c          out dummy wordline select on BLB
+dsel_t          out dummy wordline select on BL, high until ``cal_done``
+dsel_c          out dummy wordline select on BLB, high until ``cal_done``
 trim[4:0]       out sign and magnitude to the trim array (TRIM4 to TRIM0)
 din_phys        out write data as a bitline level
 dout            out logical read data, registered
@@ -87,12 +87,15 @@ can open rows.
 Decode and polarity
 -------------------
 
-Row and dummy selects are combinational from ``addr`` and are gated by
-``cal_done`` to keep every wordline closed during calibration.
+Row and dummy selects are combinational from ``addr`` and ``cal_done``. After
+calibration a read opens the addressed cell and the dummy on the other
+bitline. Before ``cal_done`` no cell wordline opens and both dummy selects are
+high, so each bitline carries one access device and one cell capacitor, as it
+does in a read, while the latch is trimmed.
 
 - ``row[addr] = cal_done``, all other rows low.
-- ``dsel_c = cal_done & ~addr[3]``, because a cell on BL is read against the dummy on BLB.
-- ``dsel_t = cal_done & addr[3]``.
+- ``dsel_c = ~cal_done | ~addr[3]``, because a cell on BL is read against the dummy on BLB.
+- ``dsel_t = ~cal_done | addr[3]``.
 
 Cells on BLB store a logical 1 as a high level on BLB, which is a low level
 referred to BL. The controller therefore inverts data for addresses 8 to 15:
@@ -144,8 +147,8 @@ The bridges need two settings:
   With a band between the two, the bridge passes X during each ramp and
   Icarus counts both 0 to X and X to 1 as rising edges. The SAR then takes
   two steps per clock.
-- The XSPICE bridges default to 1 ns delays, which is too long for the 10 ns
-  calibration cycle. We set ``rise_delay = fall_delay = 10p`` on ``adc_bridge`` and ``delay = 10p``
+- The XSPICE bridges default to 1 ns delays, which is long against the
+  100 ps edges of the benches. We set ``rise_delay = fall_delay = 10p`` on ``adc_bridge`` and ``delay = 10p``
   on ``d_cosim``.
 
 Verification
@@ -166,7 +169,8 @@ any X or Z is counted in ``unknown_outputs``.
 in ngspice. The deck calibrates once with ``sa_out`` held low (code 31, trim
 ``1_1111``) and once with ``sa_out`` held high (code 0, trim ``0_1111``).
 ``cal_done`` must cross 0.9 V within 1 ns after the fifth rising clock
-(48.5 ns and 148.5 ns).
+(48.5 ns and 148.5 ns), and both dummy selects must be high during the second
+reset.
 
 =============================== ==================
 Check                           Result
@@ -176,5 +180,5 @@ unknown_outputs                 0
 cal_done delay after reset      5 cycles
 cosim_smoke                     pass
 cal_done crossings in the deck  48.625 ns, 148.625 ns
-yosys synth cells               66 (12 flip-flops)
+yosys generic synth cells       73 (12 flip-flops)
 =============================== ==================

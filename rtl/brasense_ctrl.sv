@@ -46,14 +46,15 @@ module brasense_ctrl (
     assign trim[3:0]     = selected_code[4] ? selected_code[3:0] : ~selected_code[3:0];
 
     // ROW AND DUMMY DECODE
-    // Every wordline stays closed until calibration has finished.
+    // Cell wordlines stay closed until calibration has finished. Both dummy
+    // wordlines are selected during calibration to give each bitline a read's load.
     always_comb begin
         row       = '0;
         row[addr] = cal_done;
     end
 
-    assign dsel_c = cal_done & ~addr[3];
-    assign dsel_t = cal_done & addr[3];
+    assign dsel_c = ~cal_done | ~addr[3];
+    assign dsel_t = ~cal_done | addr[3];
 
     // DATA POLARITY
     assign din_phys = din ^ addr[3];

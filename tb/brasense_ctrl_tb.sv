@@ -86,8 +86,9 @@ module brasense_ctrl_tb;
         #1;
     endtask
 
-    task automatic check_closed(input string phase);
-        check(row == '0 && !dsel_t && !dsel_c,
+    // Before cal_done no cell wordline may open, and both dummies must be selected.
+    task automatic check_calibration_selects(input string phase);
+        check(row == '0 && dsel_t && dsel_c,
               $sformatf("%s: row %h dsel_t %b dsel_c %b with addr %0d", phase, row, dsel_t, dsel_c, addr));
     endtask
 
@@ -104,7 +105,7 @@ module brasense_ctrl_tb;
         #1;
         check(!cal_done, "cal_done not cleared by reset");
         check(trim == 5'b1_0000, $sformatf("reset trim %b, expected 1_0000", trim));
-        check_closed("reset");
+        check_calibration_selects("reset");
         next_cycle(2);
         rst_n = 1'b1;
 
@@ -112,7 +113,7 @@ module brasense_ctrl_tb;
         while (!cal_done && cycles <= MAX_CAL_CYCLES) begin
             addr = 4'(cycles);
             #1;
-            check_closed("calibration");
+            check_calibration_selects("calibration");
             next_cycle();
             cycles++;
         end
@@ -241,6 +242,9 @@ module brasense_ctrl_tb;
         rst_n = 1'b1;
         cycles = 0;
         while (!cal_done && cycles <= MAX_CAL_CYCLES) begin
+            addr = 4'(15 - cycles);
+            #1;
+            check_calibration_selects("forced calibration");
             next_cycle();
             cycles++;
         end

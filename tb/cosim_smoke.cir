@@ -68,12 +68,14 @@ meas tran a_dout find v(dout) at=95n
 * DURING SECOND RESET
 let r_done = 1.8
 let r_row0 = 1.8
-let r_dsel_c = 1.8
+let r_dsel_c = 0
+let r_dsel_t = 0
 let r4 = 0
 let r3 = 1.8
 meas tran r_done find v(cal_done) at=102.5n
 meas tran r_row0 find v(row0) at=102.5n
 meas tran r_dsel_c find v(dsel_c) at=102.5n
+meas tran r_dsel_t find v(dsel_t) at=102.5n
 meas tran r4 find v(trim4) at=102.5n
 meas tran r3 find v(trim3) at=102.5n
 
@@ -98,7 +100,7 @@ let low = 0.1
 let first_ok = (t_first gt 48.5n) & (t_first lt 49.5n)
 let first_ok = first_ok & (a4 gt high) & (a3 gt high) & (a2 gt high) & (a1 gt high) & (a0 gt high)
 let first_ok = first_ok & (a_row0 gt high) & (a_row8 lt low) & (a_dsel_c gt high) & (a_dsel_t lt low) & (a_dout lt low)
-let reset_ok = (r_done lt low) & (r_row0 lt low) & (r_dsel_c lt low) & (r4 gt high) & (r3 lt low)
+let reset_ok = (r_done lt low) & (r_row0 lt low) & (r_dsel_c gt high) & (r_dsel_t gt high) & (r4 gt high) & (r3 lt low)
 let second_ok = (t_second gt 148.5n) & (t_second lt 149.5n)
 let second_ok = second_ok & (b4 lt low) & (b3 gt high) & (b2 gt high) & (b1 gt high) & (b0 gt high) & (b_dout gt high)
 echo "cal_done_first_s = $&t_first"
