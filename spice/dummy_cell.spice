@@ -1,7 +1,4 @@
-.subckt dummy_cell BL DWL PRE VBLP VSS
+.subckt dummy_cell BL DWL VSS
 XM1 BL DWL SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same access device as the cell
 XC1 SN VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ same MIM as the cell
-
-* RESET TO VBLP
-XM2 SN PRE VBLP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low Vt so VDD/2 passes with PRE at VDD
 .ends dummy_cell
