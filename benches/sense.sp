@@ -1,16 +1,24 @@
-* sense core read transient with split precharge
+* sense core read transient with split precharge and the column's own bitline loads
 
 .param sig=0.05
 .param t4=0 t3=0 t2=0 t1=0 t0=0
 .include $ROOT/spice/sense_core.spice
+.include $ROOT/spice/delay_chain.spice
+.include $ROOT/spice/cell.spice
+.include $ROOT/spice/dummy_cell.spice
+.include $ROOT/spice/col_io.spice
 
 * The trim chains have floating inner nodes, so every node is given a 1 T shunt to ground.
 .option rshunt=1e12
 
-* SUPPLY AND BIAS
-VDD VDDS 0 {vdd}
-RDD VDDS VDD 0.5
-IREF VDD IREF 10u
+* SUPPLIES
+VCORE VCORES 0 {vdd}
+RCORE VCORES VDD 0.5
+VCHAIN VCHAINS 0 {vdd}
+RCHAIN VCHAINS VDDT 0.5
+VIO VDDIO 0 {vdd}
+VREF VDDR 0 {vdd}
+IREF VDDR IREF 10u
 
 * PRECHARGE RAILS
 VBT VBTS 0 {vdd/2+sig/2}
@@ -21,8 +29,8 @@ RBC VBCS VBLP_C 500
 * CONTROLS
 VPRE PRES 0 PULSE({vdd} 0 3n 100p 100p 14.9n 40n)
 RPRE PRES PRE 200
-VEQ EQ_S 0 0
-REQ EQ_S EQ 200
+VEQ EQS 0 0
+REQ EQS EQ 200
 VSE SES 0 PULSE(0 {vdd} 8n 100p 100p 8.9n 40n)
 RSE SES SE 200
 VT4 T4S 0 {t4*vdd}
@@ -36,61 +44,87 @@ RT1 T1S TRIM1 1k
 VT0 T0S 0 {t0*vdd}
 RT0 T0S TRIM0 1k
 
+* WORDLINES
+* The open cell and dummy stay on from the start, so their nodes follow the precharge and add a read's load.
+VWLON WLONS 0 {vpp}
+RWLON WLONS WLON 200
+RDWLON WLONS DWLON 200
+VWLOFF WLOFFS 0 0
+RWLOFF WLOFFS WLOFF 200
+VIOLOW IOLOWS 0 0
+RIOLOW IOLOWS IOLOW 200
+
 * DEVICE UNDER TEST
 XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
-XDELAY SE SE2 RSTB IREF VDD 0 delay_chain
+XCHAIN SE SE2 RSTB IREF VDDT 0 delay_chain
 
-* Each bitline sees 65 fF for eight cells, a dummy, col_io and the column wire, about 80 fF with the core.
-CBL BL 0 65f
-CBLB BLB 0 65f
+* BL LOAD
+XC0 BL WLON 0 cell
+XC1 BL WLOFF 0 cell
+XC2 BL WLOFF 0 cell
+XC3 BL WLOFF 0 cell
+XC4 BL WLOFF 0 cell
+XC5 BL WLOFF 0 cell
+XC6 BL WLOFF 0 cell
+XC7 BL WLOFF 0 cell
+XDT BL WLOFF 0 dummy_cell
+CWBL BL 0 10f
+
+* BLB LOAD
+XC8 BLB WLOFF 0 cell
+XC9 BLB WLOFF 0 cell
+XC10 BLB WLOFF 0 cell
+XC11 BLB WLOFF 0 cell
+XC12 BLB WLOFF 0 cell
+XC13 BLB WLOFF 0 cell
+XC14 BLB WLOFF 0 cell
+XC15 BLB WLOFF 0 cell
+XDC BLB DWLON 0 dummy_cell
+CWBLB BLB 0 10f
+
+* COLUMN IO
+XIO BL BLB IOLOW IOLOW IOLOW DOUT PRE VDDIO 0 col_io
 
 .csparam vddc={vdd}
 .control
 set num_threads=1
-save v(bl) v(blb) v(se) v(se2) v(rstb) v(iref) v(xcore.sn)
+save v(bl) v(blb) v(se) v(se2) v(rstb) v(iref) v(xcore.sn) vcore#branch vchain#branch
 tran 5p 20n
 let half = vddc/2
 let v90 = 0.9*vddc
-let split = abs(v(bl)-v(blb))
+let split = v(bl)-v(blb)
 let sn = v(xcore.sn)
+let pcore = -vddc*vcore#branch
+let pchain = -vddc*vchain#branch
 
 * SENSE TIME
+meas tran tse when v(se)=half rise=1
 meas tran tsense trig v(se) val=half rise=1 targ split val=v90 rise=1
 let sense_time_ns = tsense*1e9
 echo "sense_time_ns = $&sense_time_ns"
 
 * DROOP BEFORE RESTORE
 meas tran trst when v(rstb)=half fall=1
-meas tran blstart find v(bl) at=8n
+meas tran blstart find v(bl) when v(se)=half rise=1
 meas tran blmin min v(bl) from=8n to=trst
-meas tran splitstart find split at=8n
-meas tran splitmid find split at=9n
-let split_start_mv = splitstart*1e3
-let split_9ns_mv = splitmid*1e3
-echo "split_start_mv = $&split_start_mv"
-echo "split_9ns_mv = $&split_9ns_mv"
-let droop_pct = (half-blmin)/half*100
-let droop_from_start_mv = (blstart-blmin)*1e3
+let droop_pct = (blstart-blmin)/half*100
 echo "droop_pct = $&droop_pct"
-echo "droop_from_start_mv = $&droop_from_start_mv"
 
-* TAP 1
+* TAPS
 meas tran ttap1 when v(se2)=half rise=1
 meas tran splittap1 find split at=ttap1
 meas tran sntap1 find sn at=ttap1
 let split_tap1_mv = splittap1*1e3
 let sn_tap1_mv = sntap1*1e3
-let tap1_ns = (ttap1-8.05e-9)*1e9
-let tap2_ns = (trst-8.05e-9)*1e9
+let tap1_ns = (ttap1-tse)*1e9
+let tap2_ns = (trst-tse)*1e9
 echo "split_tap1_mv = $&split_tap1_mv"
 echo "sn_tap1_mv = $&sn_tap1_mv"
 echo "tap1_ns = $&tap1_ns"
 echo "tap2_ns = $&tap2_ns"
-
-* SN DURING I1
-meas tran snmin min sn from=8n to=ttap1
-let sn_min_i1_mv = snmin*1e3
-echo "sn_min_i1_mv = $&sn_min_i1_mv"
+meas tran blbtap2 find v(blb) at=trst
+let low_tap2_mv = blbtap2*1e3
+echo "low_tap2_mv = $&low_tap2_mv"
 
 * BIAS DIP
 let tdipend = ttap1+2e-9
@@ -105,12 +139,18 @@ let low_peak_mv = lowpeak*1e3
 echo "low_peak_mv = $&low_peak_mv"
 
 * RELEASE
+meas tran tsefall when v(se)=half fall=1
 meas tran tse2off when v(se2)=half fall=1
 meas tran trstoff when v(rstb)=half rise=1
-let release_ps = (tse2off-17.05e-9)*1e12
+let release_ps = (max(tse2off,trstoff)-tsefall)*1e12
 echo "release_ps = $&release_ps"
-meas tran blend find v(bl) at=16.9n
-let bl_final_mv = blend*1e3
-echo "bl_final_mv = $&bl_final_mv"
+
+* ENERGY OVER ONE CYCLE
+meas tran ecore integ pcore from=0 to=20n
+meas tran echain integ pchain from=0 to=20n
+let core_energy_fj = ecore*1e15
+let chain_energy_fj = echain*1e15
+echo "core_energy_fj = $&core_energy_fj"
+echo "chain_energy_fj = $&chain_energy_fj"
 .endc
 .end

@@ -1,14 +1,13 @@
-.subckt preq BL BLB SN SP PRE EQ VBLP_T VBLP_C VSS
+.subckt preq BL BLB SP PRE EQ VBLP_T VBLP_C VSS
 
 * BITLINE PRECHARGE
-XM1 BL PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt and 2 um so 80 fF settles with 0.81 V of drive at fs
-XM2 BLB PRE VBLP_C VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM1
+XM1 BL PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt and 2 um so the bitline settles with 0.81 V of drive at fs
+XM2 BLB PRE VBLP_C VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * EQUALIZE
-XM3 BL EQ BLB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same drive as the precharge pair
+XM3 BL EQ BLB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* LATCH RAILS
-XM4 SN PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SN carries a few fF only
+* RESTORE RAIL
 XM5 SP PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; SP carries a few fF only
 
 .ends preq

@@ -1,7 +1,7 @@
 .subckt sa_restore BL BLB SP RSTB VDD
 
 * RAIL SWITCH
-XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; feeds both sides of the pair with little drop
+XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, so SP rises with the high bitline and the low-side PMOS stays weak
 
 * CROSS-COUPLED PAIR
 XM1 BL BLB SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts 80 fF to 0.9 VDD in about 0.5 ns at ss
