@@ -97,8 +97,11 @@ meas tran qd_pp integ i(vppdw) from=20n to=40n
 meas tran qd_dd integ i(vdddw) from=20n to=40n
 let driver_energy_fj = -1e15*(q_pp*$&vppc + q_dd*$&vddc)
 let wordline_pair_energy_fj = driver_energy_fj - 1e15*(qd_pp*$&vppc + qd_dd*$&vddc)
-echo "driver_energy_fj = $&driver_energy_fj"
-echo "wordline_pair_energy_fj = $&wordline_pair_energy_fj"
+* A driver that never lifted WL would pass any energy limit, so the energy is printed only after a full pulse.
+if wl_top gt 0.9*vppc
+  echo "driver_energy_fj = $&driver_energy_fj"
+  echo "wordline_pair_energy_fj = $&wordline_pair_energy_fj"
+end
 
 * POWER-UP
 meas tran pua_max max v(pua_wl) from=0 to=260n

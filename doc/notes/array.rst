@@ -1,34 +1,155 @@
 Array notes
 ===========
 
-The column stores each bit on a 1.6 um x 1.6 um MIM capacitor (about 6.1 fF) behind a minimum thick-oxide access device (``nfet_g5v0d10v5``, w = 0.42 um, l = 0.5 um, the smallest binned size). The wordline driver decodes SEL and WLE in a thin NAND at VDD, shifts the result to VPP in a cross-coupled thick-oxide latch and drives WL through a thick inverter. The testbench ``benches/cell_store.sp`` writes a 1 and a 0 through 200 ohm onto an 80 fF bitline and measures the levels left after WL falls.
+Each bit is stored on a 1.64 um x 1.64 um MIM capacitor (about 6.4 fF) behind a minimum thick-oxide access device (``nfet_g5v0d10v5``, w = 0.42 um, l = 0.5 um). The dummy is an exact copy of the cell. Its wordline stays open into the precharge, so its node is set to VDD/2 from the equalized bitline through its own access device and then takes the same closing kick as a cell when DWL falls at 19.5 ns. There is no reset device.
+
+The wordline driver decodes SEL and WLE at VDD and drives WL from a cross-coupled thick-oxide pair whose output is WL itself. Column IO connects the bitlines to a precharged data line pair through the CSL pass devices, reads them through matched inverters and writes by pulling one data line low while driving the other high.
+
+Ports
+-----
+
+============  ======================================================
+Block         Ports
+============  ======================================================
+cell          ``BL WL VSS``
+dummy_cell    ``BL DWL VSS``
+wl_driver     ``SEL WLE WL VDD VPP VSS``
+col_io        ``BL BLB CSL WE DIN DOUT PRE VDD VSS``
+============  ======================================================
+
+SEL, WLE, CSL, WE, DIN and PRE are at VDD levels and WL swings from 0 to VPP. DOUT is 1 when BL is high.
+
+Cell size
+---------
+
+Cs is sized on the bitline with the trim at full scale. An AC run on a copy of the signal testbench at ss (current into BL at 100 MHz, BL biased at VDD/2 through 1 Mohm, BLB held at VDD/2, precharge off) gives 76.9 fF on BL with 15 Cu connected and 41.5 fF at code zero. Cs is therefore Cbl/12 of the full-scale bitline in the schematic, and it moves toward Cbl/13 once the sense core is extracted.
+
+Wordline driver
+---------------
+
+A minimum cross-coupled pair cannot be flipped by a minimum NMOS whose gate is at VDD, because the PMOS it fights has the whole of VPP on its gate. Each pullup of the pair (XM11 on X, XM13 on WL) therefore has a limiter in series (XM10 and XM12). The limiter's gate comes from the VDD side and is high exactly while the pulldown on the same node is on, so the limiter then sees only VPP - VDD of gate drive and the pulldown meets little fight. X is pulled low through a thick pass device from the NAND output, which keeps VPP off the thin drains. XM9 holds WL low from X while VDD is still off.
+
+======  =================  =================  ====================================
+Device  Type               W / L (um)         Role
+======  =================  =================  ====================================
+XM1-4   pfet/nfet_01v8     0.42 / 0.15        select NAND, NB
+XM5-6   pfet/nfet_01v8     0.42 / 0.15        ACT inverter
+XM7     nfet_g5v0d10v5     0.42 / 0.5         pass from NB to X, gate at VDD
+XM8     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from NB
+XM9     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from X (power-up)
+XM10    pfet_g5v0d10v5     0.42 / 0.5         X limiter, gate ACT
+XM11    pfet_g5v0d10v5     0.42 / 0.5         X pullup, gate WL
+XM12    pfet_g5v0d10v5     0.42 / 0.5         WL limiter, gate NB
+XM13    pfet_g5v0d10v5     0.42 / 0.5         WL pullup, gate X
+======  =================  =================  ====================================
+
+Column IO
+---------
+
+======  ==============  ===========  ==========================================
+Device  Type            W / L (um)   Role
+======  ==============  ===========  ==========================================
+XM1-2   nfet_01v8       2 / 0.15     CSL pass pair, BL to DL and BLB to DLB
+XM3-6   pfet/nfet_01v8  0.42 / 0.15  PRE inverter and DL/DLB precharge to VDD
+XM7-20  pfet/nfet_01v8  0.42-0.84    write decode, ONE = WE.DIN, ZERO = WE.!DIN
+XM21-22 nfet_01v8       2 / 0.15     write pulldowns (ONE on DLB, ZERO on DL)
+XM23-24 pfet_01v8       1 / 0.15     write pullups (ONE on DL, ZERO on DLB)
+XM25-28 pfet/nfet_01v8  0.42 / 0.15  matched read inverters on DL and DLB
+XM29-30 pfet/nfet_01v8  0.84 / 0.42  DOUT buffer
+======  ==============  ===========  ==========================================
+
+The first cut wrote through pulldowns alone (CSL 0.84 um over two 1 um devices in series). A write of 1 over a restored 0 left BLB at 1.09 V against BL at 0 V, because the pulldown stack was weaker than the restore PMOS holding the old data. The write now has a single driver under each pass device, and the opposite data line is driven high, so the rising bitline turns off the restore PMOS that holds the old data. With the restore pair and its rail switch at twice their widths the write testbench still flips at fs in 0.50 ns, and at four times in 0.66 ns (hand runs of modified copies).
+
+Testbenches
+-----------
+
+Every testbench uses the read cycle (PRE and EQ from 18 ns to 3 ns, WLE 4 to 16 ns, DWLE 4 to 19.5 ns, SE 8 to 17 ns, CSL and WE 12 to 15 ns) with 200 ohm sources and 100 ps edges.
+
+``benches/cell.sp``
+    A cell on one bitline and the dummy on the other, each opened by its own ``wl_driver``. Two 200 ohm bitline sources stand in for the latch. The cell is written 1 and then 0 while the dummy sees the reverse, and the levels are taken after the wordlines close. Four spare drivers see VPP first, VDD first, both together and a 2 ns step of both with SEL and WLE low. The driver energy is printed only after a full WL pulse.
+
+``benches/write.sp``
+    The sense core and the delay chain with a column's loads (eight cells and a dummy per bitline, col_io, 10 fF of wire). A read of a 0 restores the latch and a write of 1 in the same cycle overturns it, then the reverse. ``write_ok`` is 1 only if both latches were restored before CSL, both flip within 3 ns and the cell ends on the written side.
+
+``benches/signal.sp``
+    The same column with the trim forced to 11111 (15 Cu on BL) and then 01111 (15 Cu on BLB). A 0 and a 1 are written and read with each loading, and the split at SE rise (8 ns) is taken signed toward the stored data. ``read_ok`` checks DOUT and the restored cell for both data.
 
 Results
 -------
 
-Schematic, one run per corner.
+Schematic, one run per corner, from the last runs of each testbench.
 
-========  =============  ==============  =======  =========  ==========  ============  ===============
-Corner    stored 1 (mV)  stored 0 (mV)   kick     WL high    WL rise     driver        power-up WL
-                                         (mV)     (V)        (ns)        energy (fJ)   max (mV)
-========  =============  ==============  =======  =========  ==========  ============  ===============
-tt        1707           -119            93       3.31       0.41        227           185
-ss        1555           -89             65       3.01       0.66        190           180
-ff        1849           -142            132      3.61       0.31        267           176
-sf        1530           -103            90       3.00       0.53        177           113
-fs        1543           -104            77       3.01       0.58        218           335
-========  =============  ==============  =======  =========  ==========  ============  ===============
+Cell testbench:
 
-At fs with VDD raised to 1.98 V and VPP left at 3.0 V, the stored 1 is 1728 mV. The node only reaches about 1.79 V before WL falls, because VPP less the body-affected threshold of the access device is below VDD there.
+======  ======  ======  ======  =========  ======  =======  =======  =======  ========
+Corner  Stored  Stored  Dummy   Ref error  WL      WL rise  Driver   WL+DWL   Power-up
+        1 (mV)  0 (mV)  (mV)    (mV)       high    (ns)     (fJ)     (fJ)     WL (mV)
+                                           (V)
+======  ======  ======  ======  =========  ======  =======  =======  =======  ========
+tt      1711    -80     804     -10.9      3.30    0.73     105      208      417
+ss      1557    -62     738     -10.0      3.00    1.15     88       174      413
+ff      1854    -106    864     -9.8       3.60    0.53     128      253      401
+sf      1534    -78     718     -10.0      3.00    0.86     82       162      352
+fs      1546    -65     727     -12.9      3.00    0.96     96       189      502
+======  ======  ======  ======  =========  ======  =======  =======  =======  ========
+
+Write testbench (the sense core as it stood at the time of the run):
+
+======  ==============  ==============  =========
+Corner  1 over 0 (ns)   0 over 1 (ns)   write_ok
+======  ==============  ==============  =========
+tt      0.30            0.30            1
+ss      0.45            0.45            1
+ff      0.23            0.22            1
+sf      0.35            0.35            1
+fs      0.37            0.37            1
+======  ==============  ==============  =========
+
+Signal testbench, split at SE in mV signed toward the data:
+
+======  ===========  ============  ===========  ============  =====  =======
+Corner  1, BL full   1, BLB full   0, BL full   0, BLB full   Worst  read_ok
+======  ===========  ============  ===========  ============  =====  =======
+tt      105          140           60           147           60     1
+ss      86           142           58           157           58     1
+ff      121          134           61           155           61     1
+sf      107          127           50           150           50     1
+fs      75           122           56           150           56     1
+======  ===========  ============  ===========  ============  =====  =======
+
+The specification's limit is 50 mV. The worst read is always a 0 on the bitline that carries the full trim.
+
+Crossing case
+    VDD 1.98 V with VPP 3.0 V at 0 C (hand runs of modified copies of the fs and ss decks). The stored 1 is 1716 mV at fs and 1785 mV at ss, because VPP less the access threshold is below VDD there. The dummy then sits 82 mV (fs) and 59 mV (ss) above the midpoint of the stored levels. The worst signal is still 64.9 mV (fs) and 71.3 mV (ss).
 
 Design failures
 ---------------
 
-Stored 1 is lower than expected
-    We expected a stored 1 about 30 mV below VDD. It is 65 to 132 mV below VDD because WL falling by the full VPP swing couples through the gate overlap of the access device. Slowing the WL fall by a factor of four (pulldown l = 2 um) changed the kick by less than 5 mV, so channel charge is not the cause. The sense margin must be budgeted with the measured kick, or the cell must grow.
-
-Wordline high at power-up
-    With a symmetric shifter, WL rose to 1.5 V at fs when VPP ramped before VDD. XM9 was made shorter than XM10 and a thick PMOS gate capacitor (XM13) was added from X to VPP, so X follows VPP and WL stays low. WL now peaks below 340 mV for 100 ns ramps in either order and below 420 mV for a 2 ns step of both supplies. A long WL pulldown undid this fix and was dropped.
-
 Driver energy over budget
-    The target is 180 fJ for two drivers per read. One driver takes 177 to 267 fJ. About a quarter is the WL load, and the rest is the shifter node capacitance and the fight between XM7 and XM9. Widening XM7 to 2 um cut the fs energy from 338 fJ to 223 fJ. Shrinking all shifter PMOS to l = 0.5 um did not help because the fight grew.
+    The budget is 70 fJ for one wordline pulse and 140 fJ for WL and DWL together. The driver takes 105 fJ at tt (VPP 24.5 fC, VDD 13.7 fC), of which the cell gate and 1 fF of wire take only 24 fJ. Metering the supply branches at tt shows X recharging with 7.6 fC and the driver's own WL junctions and gates taking 6.4 fC of VPP, and NB taking 11.6 fC of VDD because it also charges X through the pass device. Every thick gate costs about 0.9 fF, and the pair needs seven thick devices. Attempts, all in the cell testbench at tt, schematic:
+
+    * X pulldown gated by ACT instead of a pass from NB: 111 fJ.
+    * Pass from NB (kept): 105 fJ.
+    * Without the power-up pulldown XM9: 95 fJ, but WL floats to 1.07 V when VPP comes first.
+    * X limiter at l = 1 um: 104 fJ, power-up WL 628 mV.
+    * WL pulldown from NB at l = 1.5 um to slow the fall: 117 fJ, because the fight with the WL limiter lasts longer.
+
+    The figure has not moved below 95 fJ with this pair. Meeting 70 fJ needs a driver with fewer switched thick gates.
+
+Minimum pair does not flip
+    A cross-coupled pair of minimum thick PMOS with minimum pulldowns left WL high after WLE fell (2.06 pJ per pulse, stored levels stuck at 74 mV) in the cell testbench at tt. The PMOS has VPP on its gate while the pulldown has only VDD. The limiters XM10 and XM12 fixed it.
+
+Wordline floats when VPP comes first
+    Without XM9, WL rose to 1.07 V at tt when VPP ramped with VDD off. WL is held low only by XM8, whose gate is on the VDD side, and the gate of XM11 and the junction of XM13 couple WL up to about a third of VPP. XM9 holds WL from X, which the pair resolves high because WL is the heavier node. The worst power-up peak is now 502 mV at fs, for a 2 ns step of both supplies.
+
+Dummy below the midpoint
+    The dummy settles 10 to 13 mV below the midpoint of the stored levels at every corner (cell testbench). The closing kick is not linear in the node voltage, since a node at VDD/2 keeps more channel charge at turn-off than a 1 and gets a larger share of it than a 0. Slowing the wordline fall moved the error to +9 mV at tt but cost 12 fJ, so the fast fall was kept. On the bitline the error is worth about 1.5 mV.
+
+Trim change upsets the next read
+    In the first signal testbench the trim changed at 17 ns before a measured read. The bank that had just been disconnected holds charge from the restored level, and the split before the wordline opened was -10 mV instead of the steady +23 mV (ss, schematic). The testbench now changes the trim once, before a cycle that is not measured, as the controller does after calibration.
+
+Offset from the precharge release
+    With the trim at full scale on BL, both bitlines drop when PRE and EQ fall at 3 ns, by 32 mV on BL and 55 mV on BLB at ss, because the same charge from the precharge and equalize devices lands on unequal loads. The loaded side starts about 23 mV high, which helps a 1 and takes the same from a 0 on that side. This is why the 0 with BL at full scale is the worst read (50 mV at sf, 56 mV at fs, schematic). Cs cannot grow past Cbl/12, so the margin has to come from the precharge release.
+
+Loaded bitline slow to equalize
+    When the bitline that carries the full trim was restored high, it was still at 1.15 V when DWL fell at 19.5 ns (signal testbench, fs, schematic), so the dummy on it kept 1.03 V instead of about 0.73 V. Equalizing unequal loads leaves both lines near 1.05 V, and the precharge devices, with their sources at VBLP and body effect at 0 C, pull the excess down in about 2 ns. Only reads whose reference is on the loaded side are affected, and those carry more than 120 mV of signal, so the testbench does not cover this sequence. A stronger precharge or an earlier equalize would remove it.
