@@ -1,35 +1,52 @@
 CONFIG := signoff/brasense.toml
 CORNER ?= tt
-RTL := rtl/brasense_ctrl.sv rtl/brasense_ctrl_cosim.sv
+CTRL := rtl/brasense_ctrl.sv
+VVP := build/rtl/brasense_ctrl.vvp build/rtl/read_top.vvp build/rtl/cal_top.vvp
 
-.PHONY: all rtl benches test signoff read sense cal
+.PHONY: all rtl read sense cal test test-logic test-cosim test-python signoff
 
-all: rtl benches
+all: read
 
-rtl: build/rtl/brasense_ctrl.vvp build/rtl/cal_cosim.vvp
+rtl: $(VVP)
 
-build/rtl/brasense_ctrl.vvp: $(RTL)
+# CO-SIMULATION IMAGES
+build/rtl/brasense_ctrl.vvp: $(CTRL) rtl/brasense_ctrl_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s brasense_ctrl_cosim -o $@ $(RTL)
+	iverilog -g2012 -s brasense_ctrl_cosim -o $@ $^
 
-benches: benches/read.sp benches/cal.sp
-
-benches/cal.sp: benches/make_cal.py benches/make_read.py
-	cd benches && python3 make_cal.py cal.sp
-
-build/rtl/cal_cosim.vvp: tb/cal_cosim.sv tb/trip_search.sv $(RTL)
+build/rtl/read_top.vvp: tb/read_top.sv $(CTRL)
 	mkdir -p build/rtl
-	iverilog -g2012 -s cal_cosim -o $@ $^
+	iverilog -g2012 -s read_top -o $@ $^
 
-benches/read.sp: benches/make_read.py
-	python3 benches/make_read.py $@
+build/rtl/cal_top.vvp: tb/cal_top.sv $(CTRL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s cal_top -o $@ $^
 
-read sense cal: all
+# ONE BENCH AT ONE CORNER
+read sense cal: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: all
-	@test -s signoff/pending && echo "pending = $$(wc -l < signoff/pending)"
-	@echo "0 passed, 0 failed"
+# TESTS
+test: test-logic test-cosim test-python
+	@echo "make test: all passed"
 
-signoff: all
+test-logic:
+	mkdir -p build
+	bash tb/run_logic.sh > build/logic.log
+	cat build/logic.log
+	grep -qx "failures = 0" build/logic.log
+	grep -qx "unknown_outputs = 0" build/logic.log
+
+test-cosim: rtl
+	bash tb/run_cosim_smoke.sh > build/cosim_smoke.log
+	cat build/cosim_smoke.log
+	grep -qx "cosim_smoke = pass" build/cosim_smoke.log
+	bash tb/run_missing_vvp.sh > build/missing_vvp.log
+	cat build/missing_vvp.log
+	grep -qx "missing_vvp = fails as expected" build/missing_vvp.log
+
+test-python:
+	python3 -m unittest discover -s tests -p "test_*.py" -v
+
+signoff: rtl
 	signoff run $(CONFIG)

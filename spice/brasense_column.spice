@@ -1,4 +1,4 @@
-.subckt brasense_column VDD VSS VPP VBLP_T VBLP_C IREF PRE EQ WLE DWLE SE CSL WE DIN DOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 DSEL_T DSEL_C TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt brasense_column VDDWL VPP VDDSA VDDTC VDDIO VSS VBLP_T VBLP_C IREF PRE EQ WLE DWLE SE CSL WE DIN DOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 DSEL_T DSEL_C TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ARRAY
 XC0 BL WL0 VSS cell
@@ -17,35 +17,35 @@ XC12 BLB WL12 VSS cell
 XC13 BLB WL13 VSS cell
 XC14 BLB WL14 VSS cell
 XC15 BLB WL15 VSS cell
-XDT BL DWL_T PRE VBLP_T VSS dummy_cell
-XDC BLB DWL_C PRE VBLP_C VSS dummy_cell
+XDT BL DWL_T VSS dummy_cell
+XDC BLB DWL_C VSS dummy_cell
 
 * WORDLINE DRIVERS
-XW0 ROW0 WLE WL0 VDD VPP VSS wl_driver
-XW1 ROW1 WLE WL1 VDD VPP VSS wl_driver
-XW2 ROW2 WLE WL2 VDD VPP VSS wl_driver
-XW3 ROW3 WLE WL3 VDD VPP VSS wl_driver
-XW4 ROW4 WLE WL4 VDD VPP VSS wl_driver
-XW5 ROW5 WLE WL5 VDD VPP VSS wl_driver
-XW6 ROW6 WLE WL6 VDD VPP VSS wl_driver
-XW7 ROW7 WLE WL7 VDD VPP VSS wl_driver
-XW8 ROW8 WLE WL8 VDD VPP VSS wl_driver
-XW9 ROW9 WLE WL9 VDD VPP VSS wl_driver
-XW10 ROW10 WLE WL10 VDD VPP VSS wl_driver
-XW11 ROW11 WLE WL11 VDD VPP VSS wl_driver
-XW12 ROW12 WLE WL12 VDD VPP VSS wl_driver
-XW13 ROW13 WLE WL13 VDD VPP VSS wl_driver
-XW14 ROW14 WLE WL14 VDD VPP VSS wl_driver
-XW15 ROW15 WLE WL15 VDD VPP VSS wl_driver
-XWDT DSEL_T DWLE DWL_T VDD VPP VSS wl_driver
-XWDC DSEL_C DWLE DWL_C VDD VPP VSS wl_driver
+XW0 ROW0 WLE WL0 VDDWL VPP VSS wl_driver
+XW1 ROW1 WLE WL1 VDDWL VPP VSS wl_driver
+XW2 ROW2 WLE WL2 VDDWL VPP VSS wl_driver
+XW3 ROW3 WLE WL3 VDDWL VPP VSS wl_driver
+XW4 ROW4 WLE WL4 VDDWL VPP VSS wl_driver
+XW5 ROW5 WLE WL5 VDDWL VPP VSS wl_driver
+XW6 ROW6 WLE WL6 VDDWL VPP VSS wl_driver
+XW7 ROW7 WLE WL7 VDDWL VPP VSS wl_driver
+XW8 ROW8 WLE WL8 VDDWL VPP VSS wl_driver
+XW9 ROW9 WLE WL9 VDDWL VPP VSS wl_driver
+XW10 ROW10 WLE WL10 VDDWL VPP VSS wl_driver
+XW11 ROW11 WLE WL11 VDDWL VPP VSS wl_driver
+XW12 ROW12 WLE WL12 VDDWL VPP VSS wl_driver
+XW13 ROW13 WLE WL13 VDDWL VPP VSS wl_driver
+XW14 ROW14 WLE WL14 VDDWL VPP VSS wl_driver
+XW15 ROW15 WLE WL15 VDDWL VPP VSS wl_driver
+XWDT DSEL_T DWLE DWL_T VDDWL VPP VSS wl_driver
+XWDC DSEL_C DWLE DWL_C VDDWL VPP VSS wl_driver
 
 * SENSE CORE AND TIMING
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS sense_core
-XCHAIN SE SE2 RSTB IREF VDD VSS delay_chain
+XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDSA VSS sense_core
+XCHAIN SE SE2 RSTB IREF VDDTC VSS delay_chain
 
 * COLUMN IO
-XIO BL BLB CSL WE DIN DOUT PRE VDD VSS col_io
+XIO BL BLB CSL WE DIN DOUT PRE VDDIO VSS col_io
 
 * WIRE LOADS
 * Bitline wire over 8 cell pitches and the core, about 50 um of metal 2 at 0.2 fF/um.

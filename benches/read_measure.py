@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Read bench figures from the waveforms that benches/read.sp writes."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 20e-9
+SE_TIME = 8e-9           # SE rises, signal taken here
+PRE_FALL = 3e-9          # PRE and EQ fall, precharge drop taken here
+READS = 32
+
+# METERED SOURCES
+# Power columns and the block each one feeds; logic and bias are reported beside the read energy.
+BLOCKS = {
+    "p_wl": "wordline",
+    "p_vpp": "wordline",
+    "p_sa": "sense",
+    "p_tc": "timing",
+    "p_io": "io",
+    "p_blpt": "precharge",
+    "p_blpc": "precharge",
+    "p_ph": "phase",
+}
+RAILS = {
+    "p_wl": "vdd",
+    "p_vpp": "vpp",
+    "p_sa": "vdd",
+    "p_tc": "vdd",
+    "p_io": "vdd",
+    "p_blpt": "vblp",
+    "p_blpc": "vblp",
+    "p_ph": "vdd",
+}
+BESIDE = ["p_log", "p_bias"]
+SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "rstb"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = lines[0].split()
+    wanted = ["time"] + SIGNALS + list(BLOCKS) + BESIDE
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {' '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric") from None
+
+    data = np.array(rows)
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} has no increasing time axis")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def sample(wave, name, time):
+    return float(np.interp(time, wave["time"], wave[name]))
+
+
+def integrate(wave, name, start, stop):
+    time = wave["time"]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, wave[name])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def read_cycles(wave, vdd):
+    stop = wave["time"][-1]
+    cycles = []
+    start = 0.0
+    while start + PERIOD <= stop + 1e-15:
+        if sample(wave, "read", start + SE_TIME) > vdd / 2:
+            cycles.append(start)
+        start += PERIOD
+    return cycles
+
+
+def measure(wave, vdd, reads=READS):
+    cycles = read_cycles(wave, vdd)
+    if len(cycles) != reads:
+        raise MeasureError(f"{len(cycles)} read cycles found, {reads} expected")
+
+    figures = {"read_cycles": len(cycles)}
+
+    # SIGNAL AT SE
+    signals = []
+    for start in cycles:
+        split = sample(wave, "bl", start + SE_TIME) - sample(wave, "blb", start + SE_TIME)
+        toward = 1.0 if sample(wave, "bl_high", start + SE_TIME) > vdd / 2 else -1.0
+        signals.append(toward * split)
+    figures["worst_signal_mv"] = 1e3 * min(signals)
+
+    # PRECHARGE DROP AT THE FALL OF PRE AND EQ
+    drops = []
+    for start in cycles:
+        for name in ("bl", "blb"):
+            drops.append(abs(sample(wave, name, start + PRE_FALL) - vdd / 2))
+    figures["precharge_drop_mv"] = 1e3 * max(drops)
+
+    # RESTORE OVERLAPPING THE NEXT PRECHARGE
+    time = wave["time"]
+    steps = np.diff(time)
+    overlap = ((wave["rstb"] < vdd / 2) & (wave["pre"] > vdd / 2))[:-1]
+    worst_overlap = 0.0
+    for start in cycles:
+        inside = (time[:-1] >= start + SE_TIME) & (time[:-1] < start + PERIOD + PRE_FALL)
+        worst_overlap = max(worst_overlap, float(np.sum(steps[inside & overlap])))
+    figures["restore_overlap_ns"] = 1e9 * worst_overlap
+
+    # ENERGY OF THE LARGEST READ
+    energies = []
+    for start in cycles:
+        parts = {name: integrate(wave, name, start, start + PERIOD) for name in list(BLOCKS) + BESIDE}
+        energies.append((sum(parts[name] for name in BLOCKS), start, parts))
+    total, start, parts = max(energies, key=lambda entry: entry[0])
+    figures["energy_pj"] = 1e12 * total
+    figures["energy_cycle_ns"] = 1e9 * start
+    for block in sorted(set(BLOCKS.values())):
+        share = sum(parts[name] for name in BLOCKS if BLOCKS[name] == block)
+        figures[f"energy_{block}_fj"] = 1e15 * share
+    for rail in sorted(set(RAILS.values())):
+        share = sum(parts[name] for name in RAILS if RAILS[name] == rail)
+        figures[f"energy_{rail}_rail_fj"] = 1e15 * share
+    figures["energy_logic_fj"] = 1e15 * parts["p_log"]
+    figures["energy_bias_fj"] = 1e15 * parts["p_bias"]
+    figures["energy_mean_pj"] = 1e12 * float(np.mean([entry[0] for entry in energies]))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wave", default=None, help="waveform file (default: $SIGNOFF_DIR/read_wave.txt)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--reads", type=int, default=READS)
+    args = parser.parse_args(argv)
+
+    wave_path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "read_wave.txt")
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd) or vdd <= 0:
+        print("read_measure: no supply voltage given", file=sys.stderr)
+        return 2
+
+    try:
+        figures = measure(load(wave_path), vdd, args.reads)
+    except MeasureError as error:
+        print(f"read_measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
