@@ -27,20 +27,19 @@ Cs is sized on the bitline with the trim at full scale. An AC run on a copy of t
 Wordline driver
 ---------------
 
-A minimum cross-coupled pair cannot be flipped by a minimum NMOS whose gate is at VDD, because the PMOS it fights has the whole of VPP on its gate. Each pullup of the pair (XM11 on X, XM13 on WL) therefore has a limiter in series (XM10 and XM12). The limiter's gate comes from the VDD side and is high exactly while the pulldown on the same node is on, so the limiter then sees only VPP - VDD of gate drive and the pulldown meets little fight. X is pulled low through a thick pass device from the NAND output, which keeps VPP off the thin drains. XM9 holds WL low from X while VDD is still off.
+A minimum cross-coupled pair cannot be flipped by a minimum NMOS whose gate is at VDD, because the PMOS it fights has the whole of VPP on its gate. Each pullup of the pair (XM9 on X, XM11 on WL) therefore has a limiter in series (XM8 and XM10). A limiter's gate comes from the VDD side and is high while the pulldown on the same node can be on, so the limiter then sees only VPP - VDD of gate drive and the pulldown meets little fight. The WL limiter takes NB. The X limiter takes SEL, so it does not switch on every pulse. X still rises through it once WL has fallen, because the only fight left on WL is with the WL limiter. X is pulled low through a thick pass device from the NAND output, which keeps VPP off the thin drains. XM7 holds WL low from X while VDD is still off.
 
 ======  =================  =================  ====================================
 Device  Type               W / L (um)         Role
 ======  =================  =================  ====================================
 XM1-4   pfet/nfet_01v8     0.42 / 0.15        select NAND, NB
-XM5-6   pfet/nfet_01v8     0.42 / 0.15        ACT inverter
-XM7     nfet_g5v0d10v5     0.42 / 0.5         pass from NB to X, gate at VDD
-XM8     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from NB
-XM9     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from X (power-up)
-XM10    pfet_g5v0d10v5     0.42 / 0.5         X limiter, gate ACT
-XM11    pfet_g5v0d10v5     0.42 / 0.5         X pullup, gate WL
-XM12    pfet_g5v0d10v5     0.42 / 0.5         WL limiter, gate NB
-XM13    pfet_g5v0d10v5     0.42 / 0.5         WL pullup, gate X
+XM5     nfet_g5v0d10v5     0.42 / 0.5         pass from NB to X, gate at VDD
+XM6     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from NB
+XM7     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from X (power-up)
+XM8     pfet_g5v0d10v5     0.42 / 0.5         X limiter, gate SEL
+XM9     pfet_g5v0d10v5     0.42 / 0.5         X pullup, gate WL
+XM10    pfet_g5v0d10v5     0.42 / 0.5         WL limiter, gate NB
+XM11    pfet_g5v0d10v5     0.42 / 0.5         WL pullup, gate X
 ======  =================  =================  ====================================
 
 Column IO
@@ -58,7 +57,7 @@ XM25-28 pfet/nfet_01v8  0.42 / 0.15  matched read inverters on DL and DLB
 XM29-30 pfet/nfet_01v8  0.84 / 0.42  DOUT buffer
 ======  ==============  ===========  ==========================================
 
-The first cut wrote through pulldowns alone (CSL 0.84 um over two 1 um devices in series). A write of 1 over a restored 0 left BLB at 1.09 V against BL at 0 V, because the pulldown stack was weaker than the restore PMOS holding the old data. The write now has a single driver under each pass device, and the opposite data line is driven high, so the rising bitline turns off the restore PMOS that holds the old data. With the restore pair and its rail switch at twice their widths the write testbench still flips at fs in 0.50 ns, and at four times in 0.66 ns (hand runs of modified copies).
+The first cut wrote through pulldowns alone (CSL 0.84 um over two 1 um devices in series). A write of 1 over a restored 0 left BLB at 1.09 V against BL at 0 V, because the pulldown stack was weaker than the restore PMOS holding the old data. The write now has a single driver under each pass device, and the opposite data line is driven high, so the rising bitline turns off the restore PMOS that holds the old data. With the restore pair and its rail switch at twice their widths the write testbench still flips at fs in 0.41 ns, and at four times in 0.51 ns (hand runs of modified copies).
 
 Testbenches
 -----------
@@ -86,23 +85,23 @@ Corner  Stored  Stored  Dummy   Ref error  WL      WL rise  Driver   WL+DWL   Po
         1 (mV)  0 (mV)  (mV)    (mV)       high    (ns)     (fJ)     (fJ)     WL (mV)
                                            (V)
 ======  ======  ======  ======  =========  ======  =======  =======  =======  ========
-tt      1711    -80     804     -10.9      3.30    0.73     105      208      417
-ss      1557    -62     738     -10.0      3.00    1.15     88       174      413
-ff      1854    -106    864     -9.8       3.60    0.53     128      253      401
-sf      1534    -78     718     -10.0      3.00    0.86     82       162      352
-fs      1546    -65     727     -12.9      3.00    0.96     96       189      502
+tt      1711    -81     804     -11.4      3.30    0.69     99       195      452
+ss      1557    -62     737     -10.3      3.00    1.09     83       164      443
+ff      1853    -105    863     -10.9      3.60    0.50     120      237      438
+sf      1534    -78     717     -10.7      3.00    0.82     76       150      375
+fs      1546    -65     727     -13.1      3.00    0.91     91       180      469
 ======  ======  ======  ======  =========  ======  =======  =======  =======  ========
 
-Write testbench (the sense core as it stood at the time of the run):
+Write testbench:
 
 ======  ==============  ==============  =========
 Corner  1 over 0 (ns)   0 over 1 (ns)   write_ok
 ======  ==============  ==============  =========
 tt      0.30            0.30            1
-ss      0.45            0.45            1
-ff      0.23            0.22            1
-sf      0.35            0.35            1
-fs      0.37            0.37            1
+ss      0.44            0.44            1
+ff      0.22            0.22            1
+sf      0.34            0.34            1
+fs      0.36            0.36            1
 ======  ==============  ==============  =========
 
 Signal testbench, split at SE in mV signed toward the data:
@@ -110,37 +109,38 @@ Signal testbench, split at SE in mV signed toward the data:
 ======  ===========  ============  ===========  ============  =====  =======
 Corner  1, BL full   1, BLB full   0, BL full   0, BLB full   Worst  read_ok
 ======  ===========  ============  ===========  ============  =====  =======
-tt      105          140           60           147           60     1
-ss      86           142           58           157           58     1
-ff      121          134           61           155           61     1
-sf      107          127           50           150           50     1
-fs      75           122           56           150           56     1
+tt      106          140           60           148           60     1
+ss      85           142           58           158           58     1
+ff      122          134           61           156           61     1
+sf      107          127           49.8         152           49.8   1
+fs      75           122           56           151           56     1
 ======  ===========  ============  ===========  ============  =====  =======
 
 The specification's limit is 50 mV. The worst read is always a 0 on the bitline that carries the full trim.
 
 Crossing case
-    VDD 1.98 V with VPP 3.0 V at 0 C (hand runs of modified copies of the fs and ss decks). The stored 1 is 1716 mV at fs and 1785 mV at ss, because VPP less the access threshold is below VDD there. The dummy then sits 82 mV (fs) and 59 mV (ss) above the midpoint of the stored levels. The worst signal is still 64.9 mV (fs) and 71.3 mV (ss).
+    VDD 1.98 V with VPP 3.0 V at 0 C (hand runs of modified copies of the fs and ss decks). The stored 1 is 1716 mV at fs and 1784 mV at ss, because VPP less the access threshold is below VDD there. The dummy then sits 82 mV (fs) and 59 mV (ss) above the midpoint of the stored levels. The worst signal is still 65.1 mV (fs) and 71.9 mV (ss).
 
 Design failures
 ---------------
 
 Driver energy over budget
-    The budget is 70 fJ for one wordline pulse and 140 fJ for WL and DWL together. The driver takes 105 fJ at tt (VPP 24.5 fC, VDD 13.7 fC), of which the cell gate and 1 fF of wire take only 24 fJ. Metering the supply branches at tt shows X recharging with 7.6 fC and the driver's own WL junctions and gates taking 6.4 fC of VPP, and NB taking 11.6 fC of VDD because it also charges X through the pass device. Every thick gate costs about 0.9 fF, and the pair needs seven thick devices. Attempts, all in the cell testbench at tt, schematic:
+    The budget is 70 fJ for one wordline pulse and 140 fJ for WL and DWL together. The driver takes 99 fJ at tt (VPP 25.0 fC, VDD 9.2 fC), of which the cell gate and 1 fF of wire take only 24 fJ. Metering the supply branches at tt showed X recharging with 7.6 fC and the driver's own WL junctions and gates taking 6.4 fC of VPP, and NB taking 11.6 fC of VDD because it also charges X through the pass device. Every thick gate costs about 0.9 fF, and the pair needs seven thick devices. Attempts, all in the cell testbench at tt, schematic:
 
-    * X pulldown gated by ACT instead of a pass from NB: 111 fJ.
-    * Pass from NB (kept): 105 fJ.
-    * Without the power-up pulldown XM9: 95 fJ, but WL floats to 1.07 V when VPP comes first.
+    * X pulled down by a thick NMOS from a decoded phase (ACT, one inverter after NB): 111 fJ.
+    * X pulled down through a pass device from NB: 105 fJ.
+    * The same without the power-up pulldown XM7: 95 fJ, but WL floats to 1.07 V when VPP comes first.
     * X limiter at l = 1 um: 104 fJ, power-up WL 628 mV.
     * WL pulldown from NB at l = 1.5 um to slow the fall: 117 fJ, because the fight with the WL limiter lasts longer.
+    * X limiter on SEL instead of ACT, inverter removed (kept): 99 fJ. SEL then carries one more thick gate per driver, which costs about 1.6 fC only when the row changes.
 
     The figure has not moved below 95 fJ with this pair. Meeting 70 fJ needs a driver with fewer switched thick gates.
 
 Minimum pair does not flip
-    A cross-coupled pair of minimum thick PMOS with minimum pulldowns left WL high after WLE fell (2.06 pJ per pulse, stored levels stuck at 74 mV) in the cell testbench at tt. The PMOS has VPP on its gate while the pulldown has only VDD. The limiters XM10 and XM12 fixed it.
+    A cross-coupled pair of minimum thick PMOS with minimum pulldowns left WL high after WLE fell (2.06 pJ per pulse, stored levels stuck at 74 mV) in the cell testbench at tt. The PMOS has VPP on its gate while the pulldown has only VDD. The limiters XM8 and XM10 fixed it.
 
 Wordline floats when VPP comes first
-    Without XM9, WL rose to 1.07 V at tt when VPP ramped with VDD off. WL is held low only by XM8, whose gate is on the VDD side, and the gate of XM11 and the junction of XM13 couple WL up to about a third of VPP. XM9 holds WL from X, which the pair resolves high because WL is the heavier node. The worst power-up peak is now 502 mV at fs, for a 2 ns step of both supplies.
+    Without XM7, WL rose to 1.07 V at tt when VPP ramped with VDD off. WL is then held low only by XM6, whose gate is on the VDD side, and the gate of XM9 and the junction of XM11 couple WL up to about a third of VPP. XM7 holds WL from X, which the pair resolves high because WL is the heavier node. The worst power-up peak is now below 470 mV at every corner, for a 2 ns step of both supplies.
 
 Dummy below the midpoint
     The dummy settles 10 to 13 mV below the midpoint of the stored levels at every corner (cell testbench). The closing kick is not linear in the node voltage, since a node at VDD/2 keeps more channel charge at turn-off than a 1 and gets a larger share of it than a 0. Slowing the wordline fall moved the error to +9 mV at tt but cost 12 fJ, so the fast fall was kept. On the bitline the error is worth about 1.5 mV.
@@ -149,7 +149,7 @@ Trim change upsets the next read
     In the first signal testbench the trim changed at 17 ns before a measured read. The bank that had just been disconnected holds charge from the restored level, and the split before the wordline opened was -10 mV instead of the steady +23 mV (ss, schematic). The testbench now changes the trim once, before a cycle that is not measured, as the controller does after calibration.
 
 Offset from the precharge release
-    With the trim at full scale on BL, both bitlines drop when PRE and EQ fall at 3 ns, by 32 mV on BL and 55 mV on BLB at ss, because the same charge from the precharge and equalize devices lands on unequal loads. The loaded side starts about 23 mV high, which helps a 1 and takes the same from a 0 on that side. This is why the 0 with BL at full scale is the worst read (50 mV at sf, 56 mV at fs, schematic). Cs cannot grow past Cbl/12, so the margin has to come from the precharge release.
+    With the trim at full scale on BL, both bitlines drop when PRE and EQ fall at 3 ns, by 32 mV on BL and 55 mV on BLB at ss, because the same charge from the precharge and equalize devices lands on unequal loads. The loaded side starts about 23 mV high, which helps a 1 and takes the same from a 0 on that side. This is why the 0 with BL at full scale is the worst read (49.8 mV at sf, 56 mV at fs, schematic), below the specification's 50 mV at sf. Cs cannot grow past Cbl/12, so the margin has to come from the precharge release.
 
 Loaded bitline slow to equalize
     When the bitline that carries the full trim was restored high, it was still at 1.15 V when DWL fell at 19.5 ns (signal testbench, fs, schematic), so the dummy on it kept 1.03 V instead of about 0.73 V. Equalizing unequal loads leaves both lines near 1.05 V, and the precharge devices, with their sources at VBLP and body effect at 0 C, pull the excess down in about 2 ns. Only reads whose reference is on the loaded side are affected, and those carry more than 120 mV of signal, so the testbench does not cover this sequence. A stronger precharge or an earlier equalize would remove it.
