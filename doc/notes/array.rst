@@ -133,6 +133,7 @@ Driver energy over budget
     * X limiter at l = 1 um: 104 fJ, power-up WL 628 mV.
     * WL pulldown from NB at l = 1.5 um to slow the fall: 117 fJ, because the fight with the WL limiter lasts longer.
     * X limiter on SEL instead of ACT, inverter removed (kept): 99 fJ. SEL then carries one more thick gate per driver, which costs about 1.6 fC only when the row changes.
+    * WL limiter on SEL as well: 105 fJ, and WL rises in 1.55 ns instead of 0.69 ns.
 
     The figure has not moved below 95 fJ with this pair. Meeting 70 fJ needs a driver with fewer switched thick gates.
 
@@ -149,7 +150,7 @@ Trim change upsets the next read
     In the first signal testbench the trim changed at 17 ns before a measured read. The bank that had just been disconnected holds charge from the restored level, and the split before the wordline opened was -10 mV instead of the steady +23 mV (ss, schematic). The testbench now changes the trim once, before a cycle that is not measured, as the controller does after calibration.
 
 Offset from the precharge release
-    With the trim at full scale on BL, both bitlines drop when PRE and EQ fall at 3 ns, by 32 mV on BL and 55 mV on BLB at ss, because the same charge from the precharge and equalize devices lands on unequal loads. The loaded side starts about 23 mV high, which helps a 1 and takes the same from a 0 on that side. This is why the 0 with BL at full scale is the worst read (49.8 mV at sf, 56 mV at fs, schematic), below the specification's 50 mV at sf. Cs cannot grow past Cbl/12, so the margin has to come from the precharge release.
+    With the trim at full scale on BL, both bitlines drop when PRE and EQ fall at 3 ns, by 32 mV on BL and 55 mV on BLB at ss, because the same charge from the precharge and equalize devices lands on unequal loads. The loaded side starts about 23 mV high, which helps a 1 and takes the same from a 0 on that side. This is why the 0 with BL at full scale is the worst read (49.8 mV at sf, 56 mV at fs, schematic), below the specification's 50 mV at sf. Cs cannot grow past Cbl/12, so the margin has to come from the precharge release. In a hand run of a modified copy at sf with EQ released 0.5 ns after PRE, the equalizer shares the precharge devices' charge before it opens, and the worst read rose from 49.8 mV to 66.7 mV. The read cycle releases both at 3 ns, so the testbench keeps that timing.
 
 Loaded bitline slow to equalize
     When the bitline that carries the full trim was restored high, it was still at 1.15 V when DWL fell at 19.5 ns (signal testbench, fs, schematic), so the dummy on it kept 1.03 V instead of about 0.73 V. Equalizing unequal loads leaves both lines near 1.05 V, and the precharge devices, with their sources at VBLP and body effect at 0 C, pull the excess down in about 2 ns. Only reads whose reference is on the loaded side are affected, and those carry more than 120 mV of signal, so the testbench does not cover this sequence. A stronger precharge or an earlier equalize would remove it.
