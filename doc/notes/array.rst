@@ -3,6 +3,8 @@ Array notes
 
 Each bit is stored on a 1.64 um x 1.64 um MIM capacitor (about 6.4 fF) behind a minimum thick-oxide access device (``nfet_g5v0d10v5``, w = 0.42 um, l = 0.5 um). The dummy is an exact copy of the cell. Its wordline stays open into the precharge, so its node is set to VDD/2 from the equalized bitline through its own access device and then takes the same closing kick as a cell when DWL falls at 19.5 ns. There is no reset device.
 
+A dummy is therefore set only in the window from 18 ns to 19.5 ns while its own DWL is open. DSEL changes at 17 ns, so the dummy for the next read is selected before the precharge and is set in that window, and the dummy that is deselected at 17 ns closes on a restored rail level. That dummy is set again in the cycle before its next use, so the controller must never open a dummy for a read unless it was also selected at the previous 17 ns edge.
+
 The wordline driver decodes SEL and WLE at VDD and drives WL from a cross-coupled thick-oxide pair whose output is WL itself. Column IO connects the bitlines to a precharged data line pair through the CSL pass devices, reads them through matched inverters and writes by pulling one data line low while driving the other high.
 
 Ports
@@ -50,11 +52,11 @@ Device  Type            W / L (um)   Role
 ======  ==============  ===========  ==========================================
 XM1-2   nfet_01v8       2 / 0.15     CSL pass pair, BL to DL and BLB to DLB
 XM3-6   pfet/nfet_01v8  0.42 / 0.15  PRE inverter and DL/DLB precharge to VDD
-XM7-20  pfet/nfet_01v8  0.42-0.84    write decode, ONE = WE.DIN, ZERO = WE.!DIN
+XM7-20  pfet/nfet_01v8  0.42-0.84    write decode (l = 0.15 um), ONE = WE.DIN, ZERO = WE.!DIN
 XM21-22 nfet_01v8       2 / 0.15     write pulldowns (ONE on DLB, ZERO on DL)
 XM23-24 pfet_01v8       1 / 0.15     write pullups (ONE on DL, ZERO on DLB)
 XM25-28 pfet/nfet_01v8  0.42 / 0.15  matched read inverters on DL and DLB
-XM29-30 pfet/nfet_01v8  0.84 / 0.42  DOUT buffer
+XM29-30 pfet/nfet_01v8  0.84, 0.42    DOUT buffer (l = 0.15 um)
 ======  ==============  ===========  ==========================================
 
 The first cut wrote through pulldowns alone (CSL 0.84 um over two 1 um devices in series). A write of 1 over a restored 0 left BLB at 1.09 V against BL at 0 V, because the pulldown stack was weaker than the restore PMOS holding the old data. The write now has a single driver under each pass device, and the opposite data line is driven high, so the rising bitline turns off the restore PMOS that holds the old data. With the restore pair and its rail switch at twice their widths the write testbench still flips at fs in 0.41 ns, and at four times in 0.51 ns (hand runs of modified copies).
