@@ -47,17 +47,17 @@ XM11    pfet_g5v0d10v5     0.42 / 0.5         WL pullup, gate X
 Column IO
 ---------
 
-======  ==============  ===========  ==========================================
-Device  Type            W / L (um)   Role
-======  ==============  ===========  ==========================================
-XM1-2   nfet_01v8       2 / 0.15     CSL pass pair, BL to DL and BLB to DLB
-XM3-6   pfet/nfet_01v8  0.42 / 0.15  PRE inverter and DL/DLB precharge to VDD
-XM7-20  pfet/nfet_01v8  0.42-0.84    write decode (l = 0.15 um), ONE = WE.DIN, ZERO = WE.!DIN
-XM21-22 nfet_01v8       2 / 0.15     write pulldowns (ONE on DLB, ZERO on DL)
-XM23-24 pfet_01v8       1 / 0.15     write pullups (ONE on DL, ZERO on DLB)
-XM25-28 pfet/nfet_01v8  0.42 / 0.15  matched read inverters on DL and DLB
-XM29-30 pfet/nfet_01v8  0.84, 0.42    DOUT buffer (l = 0.15 um)
-======  ==============  ===========  ==========================================
+=======  ==============  ===========  ==========================================
+Device   Type            W / L (um)   Role
+=======  ==============  ===========  ==========================================
+XM1-2    nfet_01v8       2 / 0.15     CSL pass pair, BL to DL and BLB to DLB
+XM3-6    pfet/nfet_01v8  0.42 / 0.15  PRE inverter and DL/DLB precharge to VDD
+XM7-20   pfet/nfet_01v8  0.42-0.84    write decode (l = 0.15 um), ONE = WE.DIN, ZERO = WE.!DIN
+XM21-22  nfet_01v8       2 / 0.15     write pulldowns (ONE on DLB, ZERO on DL)
+XM23-24  pfet_01v8       1 / 0.15     write pullups (ONE on DL, ZERO on DLB)
+XM25-28  pfet/nfet_01v8  0.42 / 0.15  matched read inverters on DL and DLB
+XM29-30  pfet/nfet_01v8  0.84, 0.42    DOUT buffer (l = 0.15 um)
+=======  ==============  ===========  ==========================================
 
 The first cut wrote through pulldowns alone (CSL 0.84 um over two 1 um devices in series). A write of 1 over a restored 0 left BLB at 1.09 V against BL at 0 V, because the pulldown stack was weaker than the restore PMOS holding the old data. The write now has a single driver under each pass device, and the opposite data line is driven high, so the rising bitline turns off the restore PMOS that holds the old data. With the restore pair and its rail switch at twice their widths the write testbench still flips at fs in 0.41 ns, and at four times in 0.51 ns (hand runs of modified copies).
 
