@@ -127,7 +127,7 @@ Design failures
 ---------------
 
 Driver energy over budget
-    The budget is 70 fJ for one wordline pulse and 140 fJ for WL and DWL together. The driver takes 99 fJ at tt (VPP 25.0 fC, VDD 9.2 fC), of which the cell gate and 1 fF of wire take only 24 fJ. Metering the supply branches at tt showed X recharging with 7.6 fC and the driver's own WL junctions and gates taking 6.4 fC of VPP, and NB taking 11.6 fC of VDD because it also charges X through the pass device. Every thick gate costs about 0.9 fF, and the pair needs seven thick devices. Attempts, all in the cell testbench at tt, schematic:
+    The budget is 70 fJ for one wordline pulse and 140 fJ for WL and DWL together. The driver takes 99 fJ at tt (VPP 25.0 fC, VDD 9.2 fC), of which the cell gate and 1 fF of wire take only 24 fJ. Metering the supply branches at tt, while the X limiter still took ACT, showed X recharging with 7.6 fC and the driver's own WL junctions and gates taking 6.4 fC of VPP, and NB taking 11.6 fC of VDD because it also charges X through the pass device. Every thick gate costs about 0.9 fF, and the pair needs seven thick devices. Attempts, all in the cell testbench at tt, schematic:
 
     * X pulled down by a thick NMOS from a decoded phase (ACT, one inverter after NB): 111 fJ.
     * X pulled down through a pass device from NB: 105 fJ.
