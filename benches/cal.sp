@@ -120,16 +120,18 @@ let cycles = 0
 foreach bit 5 4 3 2 1 0
   let cycles = 2 * cycles + (v(n$bit)[last] gt high)
 end
+let trim_window = (time ge 129n) * (time le 131n)
+let result_window = (time ge 405n) * (time le 407n)
 let trip_trimmed = 0
 let trip_untrimmed = 0
 foreach bit 7 6 5 4 3 2 1 0
-  meas tran level find v(r$bit) at=400n
+  let level = mean(v(r$bit) * result_window) / mean(result_window)
   let trip_trimmed = 2 * trip_trimmed + (level gt high)
   let trip_untrimmed = 2 * trip_untrimmed + (v(r$bit)[last] gt high)
 end
 let trim_bits = 0
 foreach bit 4 3 2 1 0
-  meas tran level find v(qtrim$bit) at=130n
+  let level = mean(v(qtrim$bit) * trim_window) / mean(trim_window)
   let trim_bits = 2 * trim_bits + (level gt high)
 end
 if trim_bits ge 16
@@ -139,22 +141,34 @@ else
 end
 
 * SPLIT PER CODE STEP
-* The first search cycle injects nothing and the second half the range, so the
-* difference of their splits before the dummy wordlines open gives the scale.
+* The second cycle of each search steps the plates by half the range. The split
+* just before and just after that step gives the scale, before the latch moves it.
 let split = v(bl) - v(blb)
 let plates = v(pt) - v(pc)
-meas tran split_t0 find split at=105.9n
-meas tran split_t1 find split at=125.9n
-meas tran plates_t0 find plates at=105.9n
-meas tran plates_t1 find plates at=125.9n
-meas tran split_u0 find split at=265.9n
-meas tran split_u1 find split at=285.9n
-meas tran plates_u0 find plates at=265.9n
-meas tran plates_u1 find plates at=285.9n
-let lsb_trimmed_mv = (split_t1 - split_t0) / (plates_t1 - plates_t0) * 2 * plate_lsb * 1e3
-let lsb_untrimmed_mv = (split_u1 - split_u0) / (plates_u1 - plates_u0) * 2 * plate_lsb * 1e3
+meas tran split_t0 find split at=125.45n
+meas tran split_t1 find split at=125.65n
+meas tran plates_t0 find plates at=125.45n
+meas tran plates_t1 find plates at=125.65n
+meas tran split_u0 find split at=285.45n
+meas tran split_u1 find split at=285.65n
+meas tran plates_u0 find plates at=285.45n
+meas tran plates_u1 find plates at=285.65n
+let step_t = plates_t1 - plates_t0
+let step_u = plates_u1 - plates_u0
+if (abs(step_t) lt 0.5) or (abs(step_u) lt 0.5)
+  echo "plate step missing: $&step_t V, $&step_u V"
+  quit 1
+end
+let lsb_trimmed_mv = (split_t1 - split_t0) / step_t * 2 * plate_lsb * 1e3
+let lsb_untrimmed_mv = (split_u1 - split_u0) / step_u * 2 * plate_lsb * 1e3
 echo "lsb_trimmed_mv = $&lsb_trimmed_mv"
 echo "lsb_untrimmed_mv = $&lsb_untrimmed_mv"
+
+* A trip code at either end of the range is a clipped search, not a trip point.
+if (trip_trimmed eq 0) or (trip_trimmed eq 255) or (trip_untrimmed eq 0) or (trip_untrimmed eq 255)
+  echo "trip point outside the search range"
+  quit 1
+end
 
 echo "cosim_ran = 1"
 echo "cycles = $&cycles"
