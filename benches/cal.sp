@@ -120,6 +120,10 @@ let cycles = 0
 foreach bit 5 4 3 2 1 0
   let cycles = 2 * cycles + (v(n$bit)[last] gt high)
 end
+if cycles lt 1
+  echo "calibration never started"
+  quit 1
+end
 let trim_window = (time ge 129n) * (time le 131n)
 let result_window = (time ge 405n) * (time le 407n)
 let trip_trimmed = 0
