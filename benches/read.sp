@@ -25,7 +25,7 @@ IREF VBIAS IREF PWL(0 0 20n 10u)
 * The sources stand for the timing generator's next-to-last stage and give each phase inverted.
 * Its last stage is one inverter a phase on the metered phase rail.
 VPREB PREB_SRC 0 PULSE(0 {vdd} 3n 100p 100p 14.9n 20n)
-VEQB EQB_SRC 0 PULSE(0 {vdd} 3n 100p 100p 14.9n 20n)
+VEQB EQB_SRC 0 PULSE(0 {vdd} 3.5n 100p 100p 14.4n 20n)
 VWLEB WLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 11.9n 20n)
 VDWLEB DWLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 15.4n 20n)
 VSEB SEB_SRC 0 PULSE({vdd} 0 8n 100p 100p 8.9n 20n)

@@ -15,7 +15,7 @@ Rblp_c blp_src vblp_c 500
 * PHASES
 Vpre pre_src 0 PULSE({vdd} 0 3n 100p 100p 14.9n 20n)
 Rpre pre_src pre 200
-Veq eq_src 0 PULSE({vdd} 0 3n 100p 100p 14.9n 20n)
+Veq eq_src 0 PULSE({vdd} 0 3.5n 100p 100p 14.4n 20n)
 Req eq_src eq 200
 Vwle wle_src 0 PULSE(0 {vdd} 4n 100p 100p 11.9n 20n)
 Rwle wle_src wle 200
