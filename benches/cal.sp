@@ -7,7 +7,9 @@ brasense calibration and latch trip point
 * The trim chains have floating inner nodes, so every node gets a 1 Tohm shunt.
 .option rshunt=1e12
 
-* Cycle 0 starts at 2 ns, once the supplies are up.
+* Cycle 0 starts at 2 ns, once the supplies are up. Reset is held for two cycles
+* because the mirror bias on its decoupling MIM is still rising through cycle 0,
+* and a first SAR decision taken there was wrong in every mismatch sample.
 .param plate_lsb=9m
 .csparam plate_lsb={plate_lsb}
 .csparam vddc={vdd}
@@ -19,7 +21,7 @@ VBLP VBLPS 0 PWL(0 0 2n {vdd/2})
 RBLPT VBLPS VBLP_T 20
 RBLPC VBLPS VBLP_C 20
 IREF VDD IREF PWL(0 0 2n 10u)
-VRST RSTN 0 PWL(0 0 3n 0 3.1n {vdd})
+VRST RSTN 0 PWL(0 0 42n 0 42.1n {vdd})
 
 * READ PHASES
 VPRE PRES 0 PULSE({vdd} 0 5n 100p 100p 14.9n 20n)
@@ -105,12 +107,12 @@ CPC BLB PC 1f
 set num_threads=1
 save v(bl) v(blb) v(pt) v(pc) v(done) v(qtrim4) v(qtrim3) v(qtrim2) v(qtrim1) v(qtrim0)
 + v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 20p 421n
+tran 20p 461n
 let last = length(time) - 1
 let high = 0.9 * vddc
 
 * LOGIC OUTPUTS
-* The result field holds the trimmed trip code until the last edge (419.5 ns),
+* The result field holds the trimmed trip code until the last edge (459.5 ns),
 * then the untrimmed one. The trim is read back during the first search.
 if v(done)[last] lt high
   echo "cosim_ran = 0"
@@ -124,8 +126,8 @@ if cycles lt 1
   echo "calibration never started"
   quit 1
 end
-let trim_window = (time ge 129n) * (time le 131n)
-let result_window = (time ge 405n) * (time le 407n)
+let trim_window = (time ge 169n) * (time le 171n)
+let result_window = (time ge 445n) * (time le 447n)
 let trip_trimmed = 0
 let trip_untrimmed = 0
 foreach bit 7 6 5 4 3 2 1 0
@@ -149,14 +151,14 @@ end
 * just before and just after that step gives the scale, before the latch moves it.
 let split = v(bl) - v(blb)
 let plates = v(pt) - v(pc)
-meas tran split_t0 find split at=125.45n
-meas tran split_t1 find split at=125.65n
-meas tran plates_t0 find plates at=125.45n
-meas tran plates_t1 find plates at=125.65n
-meas tran split_u0 find split at=285.45n
-meas tran split_u1 find split at=285.65n
-meas tran plates_u0 find plates at=285.45n
-meas tran plates_u1 find plates at=285.65n
+meas tran split_t0 find split at=165.45n
+meas tran split_t1 find split at=165.65n
+meas tran plates_t0 find plates at=165.45n
+meas tran plates_t1 find plates at=165.65n
+meas tran split_u0 find split at=325.45n
+meas tran split_u1 find split at=325.65n
+meas tran plates_u0 find plates at=325.45n
+meas tran plates_u1 find plates at=325.65n
 let step_t = plates_t1 - plates_t0
 let step_u = plates_u1 - plates_u0
 if (abs(step_t) lt 0.5) or (abs(step_u) lt 0.5)
