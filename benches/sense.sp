@@ -27,11 +27,12 @@ VBC VBCS 0 {vdd/2-sig/2}
 RBC VBCS VBLP_C 500
 
 * CONTROLS
-VPRE PRES 0 PULSE({vdd} 0 3n 100p 100p 14.9n 40n)
+VPRE PRES 0 PULSE({vdd} 0 3n 100p 100p 14.9n 20n)
 RPRE PRES PRE 200
-VEQ EQS 0 0
+* EQ closes for the first 3 ns of each precharge, as in a read, and opens 2 ns before PRE so the split rails set the input.
+VEQ EQS 0 PULSE(0 {vdd} 18n 100p 100p 2.9n 20n)
 REQ EQS EQ 200
-VSE SES 0 PULSE(0 {vdd} 8n 100p 100p 8.9n 40n)
+VSE SES 0 PULSE(0 {vdd} 8n 100p 100p 8.9n 20n)
 RSE SES SE 200
 VT4 T4S 0 {t4*vdd}
 RT4 T4S TRIM4 1k
@@ -89,7 +90,7 @@ XIO BL BLB IOLOW IOLOW IOLOW DOUT PRE VDDIO 0 col_io
 .control
 set num_threads=1
 save v(bl) v(blb) v(se) v(se2) v(rstb) v(iref) v(xcore.sn) vcore#branch vchain#branch
-tran 5p 20n
+tran 5p 40n
 let half = vddc/2
 let v90 = 0.9*vddc
 let split = v(bl)-v(blb)
@@ -97,21 +98,23 @@ let sn = v(xcore.sn)
 let pcore = -vddc*vcore#branch
 let pchain = -vddc*vchain#branch
 
+* The first cycle starts from the operating point and only sets up the second, which is measured.
+
 * SENSE TIME
-meas tran tse when v(se)=half rise=1
-meas tran tsense trig v(se) val=half rise=1 targ split val=v90 rise=1
+meas tran tse when v(se)=half rise=2
+meas tran tsense trig v(se) val=half rise=2 targ split val=v90 rise=2
 let sense_time_ns = tsense*1e9
 echo "sense_time_ns = $&sense_time_ns"
 
 * DROOP BEFORE RESTORE
-meas tran trst when v(rstb)=half fall=1
-meas tran blstart find v(bl) when v(se)=half rise=1
-meas tran blmin min v(bl) from=8n to=trst
+meas tran trst when v(rstb)=half fall=2
+meas tran blstart find v(bl) at=tse
+meas tran blmin min v(bl) from=tse to=trst
 let droop_pct = (blstart-blmin)/half*100
 echo "droop_pct = $&droop_pct"
 
 * TAPS
-meas tran ttap1 when v(se2)=half rise=1
+meas tran ttap1 when v(se2)=half rise=2
 meas tran splittap1 find split at=ttap1
 meas tran sntap1 find sn at=ttap1
 let split_tap1_mv = splittap1*1e3
@@ -134,20 +137,20 @@ let bias_dip_mv = (ibase-imin)*1e3
 echo "bias_dip_mv = $&bias_dip_mv"
 
 * RESTORE RACE
-meas tran lowpeak max v(blb) from=trst to=16.9n
+meas tran lowpeak max v(blb) from=trst to=36.9n
 let low_peak_mv = lowpeak*1e3
 echo "low_peak_mv = $&low_peak_mv"
 
 * RELEASE
-meas tran tsefall when v(se)=half fall=1
-meas tran tse2off when v(se2)=half fall=1
-meas tran trstoff when v(rstb)=half rise=1
+meas tran tsefall when v(se)=half fall=2
+meas tran tse2off when v(se2)=half fall=2
+meas tran trstoff when v(rstb)=half rise=2
 let release_ps = (max(tse2off,trstoff)-tsefall)*1e12
 echo "release_ps = $&release_ps"
 
-* ENERGY OVER ONE CYCLE
-meas tran ecore integ pcore from=0 to=20n
-meas tran echain integ pchain from=0 to=20n
+* ENERGY OVER THE SECOND CYCLE
+meas tran ecore integ pcore from=20n to=40n
+meas tran echain integ pchain from=20n to=40n
 let core_energy_fj = ecore*1e15
 let chain_energy_fj = echain*1e15
 echo "core_energy_fj = $&core_energy_fj"
