@@ -107,7 +107,7 @@ CPC BLB PC 1f
 set num_threads=1
 save v(bl) v(blb) v(pt) v(pc) v(done) v(qtrim4) v(qtrim3) v(qtrim2) v(qtrim1) v(qtrim0)
 + v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 20p 461n
+tran 100p 461n
 let last = length(time) - 1
 let high = 0.9 * vddc
 
