@@ -1,7 +1,7 @@
 .subckt preq BL BLB SP PRE EQ VBLP_T VBLP_C VSS
 
 * BITLINE PRECHARGE
-XM1 BL PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt and 2 um so the bitline settles with 0.81 V of drive at fs
+XM1 BL PRE VBLP_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, sets the last 100 mV after EQ within 2 ns at fs
 XM2 BLB PRE VBLP_C VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * EQUALIZE

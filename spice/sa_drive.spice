@@ -5,19 +5,17 @@ XM0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XC0 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; holds the mirror gate when the I2 leg switches
 
 * SN DURING PRECHARGE
-* While PRE is high a diode-connected NMOS draws SN down until it carries the same small current as
-* the latch, whose gates and drains sit at the precharge level. The diode pulls hard from above, so
-* SN comes back from the restore within the precharge, and it leaves SN a few subthreshold steps
-* above the I1 point, where the latch draws little from the bitlines before SE.
+* The diode balances the latch while both sit on the precharged bitlines, which leaves SN just above
+* conduction. It pulls hard from above, so SN is back from the restore within the 5 ns of PRE.
 XS5 SN PRE D5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on the SN side, so the diode's gate leaves SN when PRE falls
 XD5 D5 D5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt like the latch, wide enough to outpull its body effect
 
 * I1 LEG
-XM1a D1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two repeats, I1 = 20 uA
+XM1a D1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.5x, I1 = 15 uA
 XM1b D1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1 SN SE D1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* D1 rests at VSS while SE is low. When SE rises it takes a share of the SN charge at once, so SN
-* drops near the I1 point without waiting on I1.
+* D1 rests at VSS while SE is low and takes a share of the SN charge as SE rises, so SN drops to the
+* I1 point at once.
 XCD1 VDD D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate capacitor, inverted over the whole D1 swing
 
 * I2 LEG

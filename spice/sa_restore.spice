@@ -4,7 +4,7 @@
 XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow, so SP rises with the high bitline and the low-side PMOS stays weak
 
 * CROSS-COUPLED PAIR
-XM1 BL BLB SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores the high bitline to 0.9 VDD in about 1 ns at ss
+XM1 BL BLB SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high bitline to 0.9 VDD in about 1.2 ns at ss
 XM2 BLB BL SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends sa_restore

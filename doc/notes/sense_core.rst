@@ -5,12 +5,58 @@ Design
 ------
 
 The sense core is a cross-coupled NMOS latch on the bitlines, drawn from its common source SN by a two-level
-constant current. The first level (I1, 10 uA) starts with SE. The delay chain raises SE2 at tap 1, which adds
-the second level (I2, 60 uA), and lowers RSTB at tap 2, which switches SP to VDD and lets the PMOS pair restore
-the high bitline. Both currents are mirrored from the NMOS diode on IREF, which the testbench feeds with 10 uA.
-The delay chain ramps use the same mirror into MIM loads, so the taps follow C/I.
+constant current. I1 (15 uA) starts with SE. The delay chain raises SE2 at tap 1, which adds I2 (60 uA), and
+lowers RSTB at tap 2, which switches SP to VDD so the PMOS pair restores the high bitline. Both currents and the
+chain's ramp currents are mirrored from the NMOS diode on IREF, which the testbench feeds with 10 uA.
 
-.. list-table:: Device sizes
+SN is set during precharge by an lvt diode to VSS, switched by PRE. With the bitlines at their precharge level
+the diode and the latch settle where they carry the same small current, so SN waits just above conduction and
+the latch draws almost nothing from the bitlines between PRE and SE. When SE rises, the I1 switch connects SN to
+the leg's drain node D1, which has rested at VSS with an 8 fF gate capacitor on it. The charge sharing drops SN to
+the I1 point at once, and I1 regenerates from the first few hundred picoseconds.
+
+The latch is 4 um per side. A wider latch regenerates no faster under I1, because the split rate is set by I1
+and the bitline capacitance in weak inversion, but its overlap capacitance couples the falling SN and the falling
+low bitline into the high bitline (see sense_gate_coupling.rst). At 3.75 uA per 2 um finger, gm/Id is 15.3 at ss
+and sf and 17 to 18 at the other corners.
+
+Each tap is a ramp node held at VDD while its enable is low and discharged by a 1.4 to 1.6 uA slice of the mirror
+into a few fF of its own devices and an NMOS gate capacitor. A PMOS detector lifts a node that is reset low while
+SE is low, so the slow ramp sees no opposing pull-down, and a keeper snaps the node high once the tap gate
+trips. The ramp current stops at its tap, which keeps the reset short. SE2 is a NAND of SE and the tap 1 detector
+followed by an inverter, and RSTB is the NAND of SE and the tap 2 detector, so both release within two and one
+gate delays of SE falling.
+
+The SP switch is 1 um against a 2 um restore pair. SP then rises with the high bitline, and the PMOS on the low
+side never sees a full gate drive, so the low bitline does not rise after RSTB falls.
+
+Ports
+-----
+
+The ports of sense_core and delay_chain are unchanged. Two blocks inside the core changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports
+   * - sense_core
+     - BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+   * - delay_chain
+     - SE SE2 RSTB IREF VDD VSS
+   * - sa_drive
+     - SN IREF SE SE2 PRE VDD VSS (PRE added for the SN diode)
+   * - preq
+     - BL BLB SP PRE EQ VBLP_T VBLP_C VSS (SN removed, SN is no longer precharged to VBLP_T)
+   * - sa_latch
+     - BL BLB SN VSS
+   * - sa_restore
+     - BL BLB SP RSTB VDD
+
+Device sizes
+------------
+
+.. list-table::
    :header-rows: 1
 
    * - block
@@ -18,68 +64,192 @@ The delay chain ramps use the same mirror into MIM loads, so the taps follow C/I
      - size
    * - sa_latch
      - nfet_01v8_lvt, each side
-     - 5 x 2 um / 0.5 um
+     - 2 x 2 um / 0.5 um
+   * - sa_drive
+     - diode, I1 leg, I2 leg (nfet_01v8)
+     - 4 um / 1 um; 4 + 2 um / 1 um; 6 x 4 um / 1 um
+   * - sa_drive
+     - I1 and I2 switches
+     - 1 um / 0.15 um each
+   * - sa_drive
+     - SN diode (lvt) and its PRE switch
+     - 4 um / 0.5 um, 0.42 um / 0.15 um
+   * - sa_drive
+     - D1 capacitor (pfet_01v8 gate)
+     - 1 um / 1 um
    * - sa_restore
      - pfet_01v8 pair, SP switch
-     - 2 um / 0.15 um, 4 um / 0.15 um
-   * - sa_drive
-     - mirror legs (I1, I2)
-     - 1 and 6 x 4 um / 1 um
+     - 2 um / 0.15 um, 1 um / 0.15 um
    * - preq
-     - nfet_01v8_lvt precharge and equalize
-     - 2 um / 0.15 um (1 um on SN, SP)
+     - nfet_01v8_lvt precharge and equalize, SP precharge
+     - 2 um / 0.15 um, 1 um / 0.15 um
+   * - delay_chain
+     - ramp slices (tap 1, tap 2)
+     - 0.56 um / 1 um (1.4 uA), 0.62 um / 1 um (1.55 uA)
+   * - delay_chain
+     - ramp capacitors (nfet_01v8 gate)
+     - 0.42 um / 0.42 um, 0.42 um / 0.5 um
    * - trim_array
      - unit Cu
      - four 2 um x 2 um MIM in series, about 2.3 fF
 
-The testbench loads each bitline with 65 fF of plain capacitance for the cells, the dummy, col_io and the
-column wire. With the core's own 4 fF wire estimate and device loading, each bitline is about 80 fF.
+Testbench
+---------
+
+The sense testbench (benches/sense.sp) loads each bitline with eight cells, a dummy, the bitline wire estimate
+(10 fF) and col_io, as in brasense_column. The cell on BL and the dummy on BLB are open throughout, so their
+storage nodes follow the bitlines and add a read's load. The input difference is set by the split precharge
+rails, VBLP_T and VBLP_C at VDD/2 plus and minus sig/2.
+
+The testbench runs two read cycles and measures the second. The first cycle starts from the operating point,
+where SN sits lower and the bitlines are exactly at their rails, which made every figure look better than a
+cycle that follows a restore (see sense_precharge_history.rst). EQ is high for the first 3 ns of each precharge,
+as in a read, and opens 2 ns before PRE falls so that the split rails set the input.
+
+Droop is the high bitline's fall from its level at SE to its minimum before RSTB falls, in percent of VDD/2.
+Sense time runs from SE at VDD/2 to BL - BLB at 0.9 VDD with the sign of the input, so a wrong decision leaves it
+unmeasured. The delay chain and the core have their own supplies, and core_energy_fj and chain_energy_fj
+integrate them over the second cycle.
 
 Results
 -------
 
-First cut, schematic, from the sense testbench.
+Schematic, sense testbench, sig = 50 mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - sense time at 50 mV (ns)
-     - droop at 50 mV (%)
-     - low bitline peak at 50 mV (mV)
-   * - tt
-     - 3.91
-     - 13.0
-     - 620
-   * - ss
-     - 4.63
-     - 13.0
-     - 561
-   * - ff
-     - 3.56
-     - 13.1
-     - 693
-   * - sf
-     - 4.14
-     - 14.9
-     - 522
-   * - fs
-     - 4.04
-     - 9.6
-     - 630
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - sense_time_ns
+     - 2.60
+     - 3.48
+     - 1.83
+     - 2.95
+     - 3.45
+   * - droop_pct
+     - 16.4
+     - 15.0
+     - 16.9
+     - 18.2
+     - 13.7
+   * - split_tap1_mv
+     - 226
+     - 197
+     - 213
+     - 237
+     - 173
+   * - sn_tap1_mv
+     - 175
+     - 116
+     - 256
+     - 148
+     - 83
+   * - tap1_ns
+     - 0.86
+     - 1.16
+     - 0.56
+     - 0.93
+     - 1.23
+   * - tap2_ns
+     - 1.71
+     - 2.26
+     - 1.12
+     - 1.84
+     - 2.46
+   * - low_tap2_mv
+     - 71
+     - 148
+     - 92
+     - 68
+     - 182
+   * - low_peak_mv
+     - 71
+     - 147
+     - 92
+     - 68
+     - 181
+   * - bias_dip_mv
+     - 8.6
+     - 2.7
+     - 13.6
+     - 6.5
+     - 1.8
+   * - release_ps
+     - 95
+     - 133
+     - 70
+     - 109
+     - 112
+   * - core_energy_fj
+     - 120
+     - 102
+     - 142
+     - 97
+     - 98
+   * - chain_energy_fj
+     - 72
+     - 61
+     - 88
+     - 60
+     - 59
+
+Droop in percent at the three input levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sig
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 50 mV
+     - 16.4
+     - 15.0
+     - 16.9
+     - 18.2
+     - 13.7
+   * - 100 mV
+     - 15.8
+     - 14.4
+     - 16.6
+     - 17.3
+     - 13.4
+   * - 200 mV
+     - 16.4
+     - 14.6
+     - 17.6
+     - 17.9
+     - 10.3
+
+The tightest rows are droop at sf (18.2 % against the specification's 20 %) and the low bitline at tap 2 at fs
+(182 mV against 200 mV). Tap 1 tracks the latch poorly between sf and fs, because the ramp detector is a PMOS
+threshold while the latch is NMOS, so both taps are set for fs and come 0.3 to 0.4 ns late at sf
+(see sense_tap_timing.rst).
+
+Energy
+------
+
+All of the core's VDD energy passes the SP switch. At tt it is 120 fJ, of which the restore of the high bitline
+and the open cell (about 63 fF from 0.74 V to VDD) is about 110 fJ and SP about 10 fJ. The bitline with its real
+loads is heavier than the 52 fF of the energy plan, so the 95 fJ restore budget is exceeded by the load, not by a
+race. The chain takes 72 fJ at tt. About 23 fJ of it charges SE2 and RSTB with the I2 and SP switch gates, 13 fJ
+the two ramps and the rest the tap gates and the SE inverter, against 30 fJ planned for ramps and gates (see
+delay_chain_energy.rst).
 
 Design failures
 ---------------
 
-* No regeneration during I1. The split at tap 1 is no larger than the input signal (51 mV at 50 mV, tt),
-  and it even shrinks by about 5 mV in the first nanosecond while SN falls from VDD/2. Most of the I1 phase
-  is spent discharging SN itself, and the latch only conducts for the last nanosecond before tap 1. The cause
-  is not yet settled. Candidates are the precharge of SN to the higher rail (VBLP_T) and drain-induced
-  barrier lowering in the 0.5 um devices, which favours the side with the larger drain voltage. A fix to try
-  is a shorter tap 1 with more I1, or a lower SN precharge so the latch turns on as soon as SE rises.
-* Restore race. The low bitline peaks at 0.44 to 0.69 V after RSTB falls, against a limit of 0.3 V. Tap 2
-  comes 0.4 ns after tap 1, before I2 has taken the low bitline down, so the PMOS on the low side still
-  conducts when SP rises. The fix is a later tap 2 (a second MIM unit on the tap 2 ramp) once tap 1 lands on
-  a real 150 mV split.
-* Sense time at ss is 4.63 ns against 4 ns, because nearly all of the split is made by I2 and the restore.
-  This should follow from fixing the first item.
+* Dead time under I1 in the first cut, where SN was precharged to VBLP_T (sense_dead_time.rst).
+* Droop of 20 to 25 % from the latch's own overlap capacitance with 8 to 12 um latches
+  (sense_gate_coupling.rst).
+* Figures from the first cycle only, with SN and the bitlines set by the operating point
+  (sense_precharge_history.rst).
+* Tap timing across corners and the restore race (sense_tap_timing.rst).
+* Delay chain energy at the reset of the taps (delay_chain_energy.rst).
