@@ -165,6 +165,10 @@ in the middle of a calibration and a calibration with ``force_en`` held are
 also covered. Outputs are sampled every cycle from the first reset onwards and
 any X or Z is counted in ``unknown_outputs``.
 
+The calibration bench runs the controller on transistors through its own
+top, ``tb/cal_top.sv``, which instantiates ``brasense_ctrl`` directly beside
+the trip search (see ``notes/calibration_bench.rst``).
+
 ``tb/run_cosim_smoke.sh`` builds the wrapper and runs ``tb/cosim_smoke.cir``
 in ngspice. The deck calibrates once with ``sa_out`` held low (code 31, trim
 ``1_1111``) and once with ``sa_out`` held high (code 0, trim ``0_1111``).
