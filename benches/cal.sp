@@ -7,9 +7,6 @@ brasense calibration and latch trip point
 * The trim chains have floating inner nodes, so every node gets a 1 Tohm shunt.
 .option rshunt=1e12
 
-* Cycle 0 starts at 2 ns, once the supplies are up. Reset is held for two cycles
-* because the mirror bias on its decoupling MIM is still rising through cycle 0,
-* and a first SAR decision taken there was wrong in every mismatch sample.
 .param plate_lsb=9m
 .csparam plate_lsb={plate_lsb}
 .csparam vddc={vdd}
@@ -21,13 +18,17 @@ VBLP VBLPS 0 PWL(0 0 2n {vdd/2})
 RBLPT VBLPS VBLP_T 20
 RBLPC VBLPS VBLP_C 20
 IREF VDD IREF PWL(0 0 2n 10u)
+* Cycle 0 starts at 2 ns, once the supplies are up. Reset is held for two cycles
+* because the mirror bias on its decoupling MIM is still rising through cycle 0,
+* and a first SAR decision taken there was wrong in every mismatch sample.
 VRST RSTN 0 PWL(0 0 42n 0 42.1n {vdd})
 
 * READ PHASES
+* EQ falls 0.5 ns after PRE, as in a read.
 VPRE PRES 0 PULSE({vdd} 0 5n 100p 100p 14.9n 20n)
 RPRE PRES PREI 200
 XBPRE PREI PRE VDD 0 bench_buffer
-VEQ EQS 0 PULSE({vdd} 0 5n 100p 100p 14.9n 20n)
+VEQ EQS 0 PULSE({vdd} 0 5.5n 100p 100p 14.4n 20n)
 REQ EQS EQI 200
 XBEQ EQI EQ VDD 0 bench_buffer
 VDWLE DWLES 0 PULSE(0 {vdd} 6n 100p 100p 15.4n 20n)
@@ -93,9 +94,9 @@ CWBL BL 0 10f
 CWBLB BLB 0 10f
 
 * INPUT SPLIT
-* Each bitline takes charge through 1 fF from a plate that steps after EQ falls
-* and returns before SE falls. The plates move apart by 2 x plate_lsb a code step.
-VWIN WIN 0 PULSE(0 1 5.5n 100p 100p 12.9n 20n)
+* Each bitline takes charge through 1 fF from a plate that steps at 3.75 ns, after
+* EQ falls and before the dummy wordlines rise, and returns before SE falls. The plates move apart by 2 x plate_lsb a code step.
+VWIN WIN 0 PULSE(0 1 5.75n 100p 100p 12.65n 20n)
 BPT PTS 0 V = v(WIN) * {plate_lsb} * ((v(C7)*128 + v(C6)*64 + v(C5)*32 + v(C4)*16 + v(C3)*8 + v(C2)*4 + v(C1)*2 + v(C0)) / {vdd} - 128)
 BPC PCS 0 V = -v(PTS)
 RPT PTS PT 200
@@ -151,14 +152,14 @@ end
 * just before and just after that step gives the scale, before the latch moves it.
 let split = v(bl) - v(blb)
 let plates = v(pt) - v(pc)
-meas tran split_t0 find split at=165.45n
-meas tran split_t1 find split at=165.65n
-meas tran plates_t0 find plates at=165.45n
-meas tran plates_t1 find plates at=165.65n
-meas tran split_u0 find split at=325.45n
-meas tran split_u1 find split at=325.65n
-meas tran plates_u0 find plates at=325.45n
-meas tran plates_u1 find plates at=325.65n
+meas tran split_t0 find split at=165.7n
+meas tran split_t1 find split at=165.95n
+meas tran plates_t0 find plates at=165.7n
+meas tran plates_t1 find plates at=165.95n
+meas tran split_u0 find split at=325.7n
+meas tran split_u1 find split at=325.95n
+meas tran plates_u0 find plates at=325.7n
+meas tran plates_u1 find plates at=325.95n
 let step_t = plates_t1 - plates_t0
 let step_u = plates_u1 - plates_u0
 if (abs(step_t) lt 0.5) or (abs(step_u) lt 0.5)
