@@ -109,6 +109,9 @@ echo "sense_time_ns = $&sense_time_ns"
 * DROOP BEFORE RESTORE
 meas tran trst when v(rstb)=half fall=2
 meas tran blstart find v(bl) at=tse
+meas tran splitse find split at=tse
+let split_se_mv = splitse*1e3
+echo "split_se_mv = $&split_se_mv"
 meas tran blmin min v(bl) from=tse to=trst
 let droop_pct = (blstart-blmin)/half*100
 echo "droop_pct = $&droop_pct"

@@ -8,7 +8,7 @@ XC0 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; holds the mirror gate when the
 * The diode balances the latch while both sit on the precharged bitlines, which leaves SN just above
 * conduction. It pulls hard from above, so SN is back from the restore within the 5 ns of PRE.
 XS5 SN PRE D5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on the SN side, so the diode's gate leaves SN when PRE falls
-XD5 D5 D5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt like the latch, wide enough to outpull its body effect
+XD5 D5 D5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt like the latch, wide enough to outpull its body effect
 
 * I1 LEG
 XM1a D1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.5x, I1 = 15 uA

@@ -9,7 +9,7 @@ constant current. I1 (15 uA) starts with SE. The delay chain raises SE2 at tap 1
 lowers RSTB at tap 2, which switches SP to VDD so the PMOS pair restores the high bitline. Both currents and the
 chain's ramp currents are mirrored from the NMOS diode on IREF, which the testbench feeds with 10 uA.
 
-SN is set during precharge by an lvt diode to VSS, switched by PRE. With the bitlines at their precharge level
+SN is set during precharge by a small lvt diode to VSS, switched by PRE. With the bitlines at their precharge level
 the diode and the latch settle where they carry the same small current, so SN waits just above conduction and
 the latch draws almost nothing from the bitlines between PRE and SE. When SE rises, the I1 switch connects SN to
 the leg's drain node D1, which has rested at VSS with an 8 fF gate capacitor on it. The charge sharing drops SN to
@@ -73,7 +73,7 @@ Device sizes
      - 1 um / 0.15 um each
    * - sa_drive
      - SN diode (lvt) and its PRE switch
-     - 4 um / 0.5 um, 0.42 um / 0.15 um
+     - 2 um / 0.5 um, 0.42 um / 0.15 um
    * - sa_drive
      - D1 capacitor (pfet_01v8 gate)
      - 1 um / 1 um
@@ -106,6 +106,11 @@ where SN sits lower and the bitlines are exactly at their rails, which made ever
 cycle that follows a restore (see sense_precharge_history.rst). EQ is high for the first 3 ns of each precharge,
 as in a read, and opens 2 ns before PRE falls so that the split rails set the input.
 
+split_se_mv is the split when SE rises. It exceeds the input at tt, ff and sf (at ff by 21 mV for a 50 mV
+input and by 53 mV for 200 mV), because the latch still conducts a fraction of a microampere between PRE and SE
+there. At fs with 200 mV it falls 32 mV short, because the precharge devices cannot move the bitlines the full
+100 mV from the equalized level in 2 ns.
+
 Droop is the high bitline's fall from its level at SE to its minimum before RSTB falls, in percent of VDD/2.
 Sense time runs from SE at VDD/2 to BL - BLB at 0.9 VDD with the sign of the input, so a wrong decision leaves it
 unmeasured. The delay chain and the core have their own supplies, and core_energy_fj and chain_energy_fj
@@ -129,25 +134,31 @@ Schematic, sense testbench, sig = 50 mV.
      - 2.60
      - 3.48
      - 1.83
-     - 2.95
+     - 2.96
      - 3.45
    * - droop_pct
-     - 16.4
-     - 15.0
-     - 16.9
-     - 18.2
-     - 13.7
+     - 16.6
+     - 15.2
+     - 17.0
+     - 18.3
+     - 13.8
+   * - split_se_mv
+     - 60
+     - 55
+     - 71
+     - 67
+     - 49
    * - split_tap1_mv
-     - 226
-     - 197
-     - 213
-     - 237
-     - 173
+     - 218
+     - 189
+     - 205
+     - 228
+     - 169
    * - sn_tap1_mv
-     - 175
+     - 174
      - 116
-     - 256
-     - 148
+     - 254
+     - 147
      - 83
    * - tap1_ns
      - 0.86
@@ -162,20 +173,20 @@ Schematic, sense testbench, sig = 50 mV.
      - 1.84
      - 2.46
    * - low_tap2_mv
-     - 71
-     - 148
-     - 92
-     - 68
-     - 182
+     - 75
+     - 157
+     - 95
+     - 72
+     - 186
    * - low_peak_mv
+     - 74
+     - 156
+     - 95
      - 71
-     - 147
-     - 92
-     - 68
-     - 181
+     - 185
    * - bias_dip_mv
      - 8.6
-     - 2.7
+     - 2.6
      - 13.6
      - 6.5
      - 1.8
@@ -186,7 +197,7 @@ Schematic, sense testbench, sig = 50 mV.
      - 109
      - 112
    * - core_energy_fj
-     - 120
+     - 121
      - 102
      - 142
      - 97
@@ -210,33 +221,33 @@ Droop in percent at the three input levels.
      - sf
      - fs
    * - 50 mV
-     - 16.4
-     - 15.0
-     - 16.9
-     - 18.2
-     - 13.7
-   * - 100 mV
-     - 15.8
-     - 14.4
      - 16.6
-     - 17.3
-     - 13.4
+     - 15.2
+     - 17.0
+     - 18.3
+     - 13.8
+   * - 100 mV
+     - 15.9
+     - 14.5
+     - 16.6
+     - 17.4
+     - 13.5
    * - 200 mV
      - 16.4
-     - 14.6
-     - 17.6
+     - 14.7
+     - 17.5
      - 17.9
-     - 10.3
+     - 10.4
 
-The tightest rows are droop at sf (18.2 % against the specification's 20 %) and the low bitline at tap 2 at fs
-(182 mV against 200 mV). Tap 1 tracks the latch poorly between sf and fs, because the ramp detector is a PMOS
+The tightest rows are droop at sf (18.3 % against the specification's 20 %) and the low bitline at tap 2 at fs
+(186 mV against 200 mV). Tap 1 tracks the latch poorly between sf and fs, because the ramp detector is a PMOS
 threshold while the latch is NMOS, so both taps are set for fs and come 0.3 to 0.4 ns late at sf
 (see sense_tap_timing.rst).
 
 Energy
 ------
 
-All of the core's VDD energy passes the SP switch. At tt it is 120 fJ, of which the restore of the high bitline
+All of the core's VDD energy passes the SP switch. At tt it is 121 fJ, of which the restore of the high bitline
 and the open cell (about 63 fF from 0.74 V to VDD) is about 110 fJ and SP about 10 fJ. The bitline with its real
 loads is heavier than the 52 fF of the energy plan, so the 95 fJ restore budget is exceeded by the load, not by a
 race. The chain takes 72 fJ at tt. About 23 fJ of it charges SE2 and RSTB with the I2 and SP switch gates, 13 fJ
