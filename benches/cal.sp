@@ -50,12 +50,12 @@ XBOUT DOUT SAOUT VDD 0 bench_buffer
 ABIN [CLK RSTN SAOUT] [dclk drstn dsa] bench_adc
 ACAL [dclk drstn dsa]
 + [ddone ddselt ddselc dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
-+  dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dn5 dn4 dn3 dn2 dn1 dn0] null cal_top
++  dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dbr dn5 dn4 dn3 dn2 dn1 dn0] null cal_top
 .model cal_top d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_top.vvp"] delay=10p
 ABOUT [ddone ddselt ddselc dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
-+  dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dn5 dn4 dn3 dn2 dn1 dn0]
++  dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dbr dn5 dn4 dn3 dn2 dn1 dn0]
 + [DONE QDSELT QDSELC QTRIM4 QTRIM3 QTRIM2 QTRIM1 QTRIM0
-+  C7 C6 C5 C4 C3 C2 C1 C0 R7 R6 R5 R4 R3 R2 R1 R0 N5 N4 N3 N2 N1 N0] bench_dac
++  C7 C6 C5 C4 C3 C2 C1 C0 R7 R6 R5 R4 R3 R2 R1 R0 BR N5 N4 N3 N2 N1 N0] bench_dac
 XBT4 QTRIM4 TRIM4 VDD 0 bench_buffer
 XBT3 QTRIM3 TRIM3 VDD 0 bench_buffer
 XBT2 QTRIM2 TRIM2 VDD 0 bench_buffer
@@ -107,13 +107,13 @@ CPC BLB PC 1f
 .control
 set num_threads=1
 save v(bl) v(blb) v(pt) v(pc) v(done) v(qtrim4) v(qtrim3) v(qtrim2) v(qtrim1) v(qtrim0)
-+ v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 100p 461n
++ v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(br) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
+tran 100p 541n
 let last = length(time) - 1
 let high = 0.9 * vddc
 
 * LOGIC OUTPUTS
-* The result field holds the trimmed trip code until the last edge (459.5 ns),
+* The result field holds the trimmed trip code until the last edge (539.5 ns),
 * then the untrimmed one. The trim is read back during the first search.
 if v(done)[last] lt high
   echo "cosim_ran = 0"
@@ -128,7 +128,7 @@ if cycles lt 1
   quit 1
 end
 let trim_window = (time ge 169n) * (time le 171n)
-let result_window = (time ge 445n) * (time le 447n)
+let result_window = (time ge 505n) * (time le 507n)
 let trip_trimmed = 0
 let trip_untrimmed = 0
 foreach bit 7 6 5 4 3 2 1 0
@@ -136,6 +136,9 @@ foreach bit 7 6 5 4 3 2 1 0
   let trip_trimmed = 2 * trip_trimmed + (level gt high)
   let trip_untrimmed = 2 * trip_untrimmed + (v(r$bit)[last] gt high)
 end
+let level = mean(v(br) * result_window) / mean(result_window)
+let bracket_trimmed = level gt high
+let bracket_untrimmed = v(br)[last] gt high
 let trim_bits = 0
 foreach bit 4 3 2 1 0
   let level = mean(v(qtrim$bit) * trim_window) / mean(trim_window)
@@ -156,10 +159,10 @@ meas tran split_t0 find split at=165.7n
 meas tran split_t1 find split at=165.95n
 meas tran plates_t0 find plates at=165.7n
 meas tran plates_t1 find plates at=165.95n
-meas tran split_u0 find split at=325.7n
-meas tran split_u1 find split at=325.95n
-meas tran plates_u0 find plates at=325.7n
-meas tran plates_u1 find plates at=325.95n
+meas tran split_u0 find split at=365.7n
+meas tran split_u1 find split at=365.95n
+meas tran plates_u0 find plates at=365.7n
+meas tran plates_u1 find plates at=365.95n
 let step_t = plates_t1 - plates_t0
 let step_u = plates_u1 - plates_u0
 if (abs(step_t) lt 0.5) or (abs(step_u) lt 0.5)
@@ -182,10 +185,23 @@ echo "cycles = $&cycles"
 echo "cal_code = $&cal_code"
 echo "trip_trimmed_code = $&trip_trimmed"
 echo "trip_untrimmed_code = $&trip_untrimmed"
-let offset_mv = (trip_trimmed + 0.5 - 128) * lsb_trimmed_mv
-let offset_before_mv = (trip_untrimmed + 0.5 - 128) * lsb_untrimmed_mv
-echo "offset_mv = $&offset_mv"
-echo "offset_before_mv = $&offset_before_mv"
+echo "bracket_trimmed = $&bracket_trimmed"
+echo "bracket_untrimmed = $&bracket_untrimmed"
+let trip_trimmed_mv = (trip_trimmed + 0.5 - 128) * lsb_trimmed_mv
+let trip_untrimmed_mv = (trip_untrimmed + 0.5 - 128) * lsb_untrimmed_mv
+
+* A result that fails its bracket check depends on the previous decisions and
+* is printed under its own name only.
+if bracket_trimmed
+  echo "offset_mv = $&trip_trimmed_mv"
+else
+  echo "trip_trimmed_mv = $&trip_trimmed_mv"
+end
+if bracket_untrimmed
+  echo "offset_before_mv = $&trip_untrimmed_mv"
+else
+  echo "trip_untrimmed_mv = $&trip_untrimmed_mv"
+end
 .endc
 
 .end

@@ -3,7 +3,7 @@
 
 module cal_top (
     input  logic [2:0]  in_vec,       // {clk, rst_n, sa_out}
-    output logic [29:0] out_vec
+    output logic [30:0] out_vec
 );
 
     localparam int SEARCH_BITS = 8;
@@ -50,22 +50,43 @@ module cal_top (
     // TRIP SEARCH
     // A decision of 1 means BL won, so the injected split was above the trip point.
     // The result is the highest code at which BLB still wins.
-    typedef enum logic [1:0] {CALIBRATE, TRIMMED, UNTRIMMED, FINISHED} phase_t;
+    typedef enum logic [2:0] {
+        CALIBRATE, TRIMMED, TRIMMED_ABOVE, TRIMMED_BELOW,
+        UNTRIMMED, UNTRIMMED_ABOVE, UNTRIMMED_BELOW, FINISHED
+    } phase_t;
+
+    localparam int BRACKET = 2;                        // codes either side of the trip point
 
     phase_t                 phase;
     logic [SEARCH_BITS-1:0] code, trial, next_code;
     logic [SEARCH_BITS-1:0] trip_trimmed, trip_untrimmed;
+    logic                   above_won, bracket_trimmed, bracket_untrimmed;
 
     assign next_code = sa_out ? ((code & ~trial) | (trial >> 1)) : (code | (trial >> 1));
 
+    function automatic logic [SEARCH_BITS-1:0] above(input logic [SEARCH_BITS-1:0] trip);
+        return (trip > {SEARCH_BITS{1'b1}} - BRACKET) ? '1 : trip + BRACKET;
+    endfunction
+
+    function automatic logic [SEARCH_BITS-1:0] below(input logic [SEARCH_BITS-1:0] trip);
+        return (trip < BRACKET) ? '0 : trip - BRACKET;
+    endfunction
+
+    // BRACKET CHECK
+    // After each search the latch fires once at BRACKET codes above the result and
+    // once below it. BL must win the first and BLB the second. A latch that repeats
+    // its previous decision fails here, and its bisection result is no trip point.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase          <= CALIBRATE;
-            code           <= SEARCH_MID;
-            trial          <= SEARCH_MID;
-            trip_trimmed   <= '0;
-            trip_untrimmed <= '0;
-            force_en       <= 1'b0;
+            phase             <= CALIBRATE;
+            code              <= SEARCH_MID;
+            trial             <= SEARCH_MID;
+            trip_trimmed      <= '0;
+            trip_untrimmed    <= '0;
+            above_won         <= 1'b0;
+            bracket_trimmed   <= 1'b0;
+            bracket_untrimmed <= 1'b0;
+            force_en          <= 1'b0;
         end else begin
             case (phase)
                 CALIBRATE:
@@ -80,20 +101,40 @@ module cal_top (
                     trial <= trial >> 1;
                     if (trial[0]) begin
                         trip_trimmed <= next_code;
-                        code         <= SEARCH_MID;
-                        trial        <= SEARCH_MID;
-                        force_en     <= 1'b1;
-                        phase        <= UNTRIMMED;
+                        code         <= above(next_code);
+                        phase        <= TRIMMED_ABOVE;
                     end
+                end
+                TRIMMED_ABOVE: begin
+                    above_won <= sa_out;
+                    code      <= below(trip_trimmed);
+                    phase     <= TRIMMED_BELOW;
+                end
+                TRIMMED_BELOW: begin
+                    bracket_trimmed <= above_won && !sa_out;
+                    code            <= SEARCH_MID;
+                    trial           <= SEARCH_MID;
+                    force_en        <= 1'b1;
+                    phase           <= UNTRIMMED;
                 end
                 UNTRIMMED: begin
                     code  <= next_code;
                     trial <= trial >> 1;
                     if (trial[0]) begin
                         trip_untrimmed <= next_code;
-                        code           <= SEARCH_MID;
-                        phase          <= FINISHED;
+                        code           <= above(next_code);
+                        phase          <= UNTRIMMED_ABOVE;
                     end
+                end
+                UNTRIMMED_ABOVE: begin
+                    above_won <= sa_out;
+                    code      <= below(trip_untrimmed);
+                    phase     <= UNTRIMMED_BELOW;
+                end
+                UNTRIMMED_BELOW: begin
+                    bracket_untrimmed <= above_won && !sa_out;
+                    code              <= SEARCH_MID;
+                    phase             <= FINISHED;
                 end
                 default: ;
             endcase
@@ -101,22 +142,25 @@ module cal_top (
     end
 
     // OUTPUTS
-    // The Icarus shim moves each port as one 32-bit word, so the two trip codes
-    // share one field: the trimmed result until the end, then the untrimmed one.
-    logic searching;
+    // The Icarus shim moves each port as one 32-bit word. The two results share
+    // one field: the trimmed ones until the last edge, then the untrimmed ones.
+    logic                   searching;
     logic [SEARCH_BITS-1:0] result;
+    logic                   bracket;
 
     assign searching = cal_done && (phase != FINISHED);
     assign result    = (phase == FINISHED) ? trip_untrimmed : trip_trimmed;
+    assign bracket   = (phase == FINISHED) ? bracket_untrimmed : bracket_trimmed;
 
     // Both dummies stay open through the searches, as during calibration.
     assign out_vec = {
-        phase == FINISHED,            // 29
-        ctrl_dsel_t | searching,      // 28
-        ctrl_dsel_c | searching,      // 27
-        trim,                         // 26:22
-        code,                         // 21:14, injected split
-        result,                       // 13:6
+        phase == FINISHED,            // 30
+        ctrl_dsel_t | searching,      // 29
+        ctrl_dsel_c | searching,      // 28
+        trim,                         // 27:23
+        code,                         // 22:15, injected split
+        result,                       // 14:7
+        bracket,                      // 6
         cycles                        // 5:0
     };
 
