@@ -95,7 +95,8 @@ CWBLB BLB 0 10f
 
 * INPUT SPLIT
 * Each bitline takes charge through 1 fF from a plate that steps at 3.75 ns, after
-* EQ falls and before the dummy wordlines rise, and returns before SE falls. The plates move apart by 2 x plate_lsb a code step.
+* EQ falls and before the dummy wordlines rise, and returns at 16.5 ns while the
+* latch holds. The plates move apart by 2 x plate_lsb a code step.
 VWIN WIN 0 PULSE(0 1 5.75n 100p 100p 12.65n 20n)
 BPT PTS 0 V = v(WIN) * {plate_lsb} * ((v(C7)*128 + v(C6)*64 + v(C5)*32 + v(C4)*16 + v(C3)*8 + v(C2)*4 + v(C1)*2 + v(C0)) / {vdd} - 128)
 BPC PCS 0 V = -v(PTS)

@@ -3,8 +3,8 @@ Time reversal at the controller clock
 
 With the controller clock rising at 17 ns of the cycle, the cal run at tt
 printed ``Error: time reversal (3.9059e-08->3.905296593e-08) in Icarus Shim
-VPI!`` on 23 clock edges. The figures were right, but signoff counts any ngspice
-error as a failed run.
+VPI!`` 23 times, on 12 of the 21 clock edges. The figures were right, but
+signoff counts any ngspice error as a failed run.
 
 The clock crossed the bridge threshold while SE was falling through its buffer.
 ngspice then rejected the analog step that held the edge and retried a shorter
@@ -14,7 +14,8 @@ already reached. The shim cannot move Icarus back, so it reports the error.
 The calibration bench clocks the controller at 17.5 ns instead, after the SE
 edge has settled and before PRE rises at 18 ns. DOUT is still held there. Runs
 with the clock at 16.5 ns and at 17.5 ns printed no error and gave the same
-trip codes, and every corner is clean at 17.5 ns. The read bench may see the
-same error if its clock edge meets a large analog edge.
+trip codes, and the 50 mismatch runs at the five corners are clean at 17.5 ns.
+The read bench may see the same error if its clock edge meets a large analog
+edge.
 
 Run: cal bench at tt, schematic.
