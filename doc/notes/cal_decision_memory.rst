@@ -44,8 +44,13 @@ result), so a search that followed the history prints its result as
 removed in the sense core (for example by holding the bottom plates of
 unselected units at a fixed level instead of letting them float) and
 ``offset_mv`` measured again. A controller that fires the latch twice for
-each bit and keeps the second decision is a possible second step, at ten
-cycles instead of five.
+each bit and keeps the second decision was tried on a scratch copy at tt (ten
+samples, ten cycles to ``cal_done``). The codes then moved (12 to 17), the
+worst trimmed trip point that passed its check fell from 10.56 mV to 6.29 mV,
+and seven of the ten trimmed results passed the bracket check, as before.
+Samples 4 and 7 still stopped one or two units short of their +10 mV offsets.
+The committed controller still decides each bit once, because the read bench
+is built around its five-clock calibration.
 
 Run
 ---
