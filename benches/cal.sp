@@ -31,7 +31,7 @@ XBPRE PREI PRE VDD 0 bench_buffer
 VEQ EQS 0 PULSE({vdd} 0 5.5n 100p 100p 14.4n 20n)
 REQ EQS EQI 200
 XBEQ EQI EQ VDD 0 bench_buffer
-VDWLE DWLES 0 PULSE(0 {vdd} 6n 100p 100p 15.4n 20n)
+VDWLE DWLES 0 PULSE(0 {vdd} 6n 100p 100p 17.9n 20n)
 RDWLE DWLES DWLEI 200
 XBDWLE DWLEI DWLE VDD 0 bench_buffer
 VSE SES 0 PULSE(0 {vdd} 10n 100p 100p 8.9n 20n)

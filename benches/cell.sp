@@ -14,7 +14,7 @@ Vsel sel_src 0 PWL(0 0 1n 0 1.1n {vdd})
 Rsel sel_src sel 200
 Vwle wle_src 0 PULSE(0 {vdd} 4n 100p 100p 11.9n 20n)
 Rwle wle_src wle 200
-Vdwle dwle_src 0 PULSE(0 {vdd} 4n 100p 100p 15.4n 20n)
+Vdwle dwle_src 0 PULSE(0 {vdd} 4n 100p 100p 17.9n 20n)
 Rdwle dwle_src dwle 200
 
 * BITLINES
@@ -68,8 +68,8 @@ tran 10p 260n
 * STORED LEVELS
 meas tran sn_one find v(xcell.sn) at=23.5n
 meas tran sn_zero find v(xcell.sn) at=43.5n
-meas tran dummy_first find v(xdummy.sn) at=23.5n
-meas tran dummy_second find v(xdummy.sn) at=43.5n
+meas tran dummy_first find v(xdummy.sn) at=23.9n
+meas tran dummy_second find v(xdummy.sn) at=43.9n
 let stored_one_mv = 1000*sn_one
 let stored_zero_mv = 1000*sn_zero
 let dummy_after_mv = 500*(dummy_first + dummy_second)

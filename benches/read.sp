@@ -27,7 +27,7 @@ IREF VBIAS IREF PWL(0 0 20n 10u)
 VPREB PREB_SRC 0 PULSE(0 {vdd} 3n 100p 100p 14.9n 20n)
 VEQB EQB_SRC 0 PULSE(0 {vdd} 3.5n 100p 100p 14.4n 20n)
 VWLEB WLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 11.9n 20n)
-VDWLEB DWLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 15.4n 20n)
+VDWLEB DWLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 17.9n 20n)
 VSEB SEB_SRC 0 PULSE({vdd} 0 8n 100p 100p 8.9n 20n)
 VCSLB CSLB_SRC 0 PULSE({vdd} 0 12n 100p 100p 2.9n 20n)
 VWEPB WEPB_SRC 0 PULSE({vdd} 0 12n 100p 100p 2.9n 20n)
@@ -48,7 +48,7 @@ XICSL CSLB CSL VPH 0 bench_inv
 XIWE WEPB WRITEB WE VPH 0 bench_nor2
 
 * CONTROLLER CLOCK AND RESET
-VCLK CLK 0 PULSE(0 {vdd} 17n 100p 100p 3.4n 20n)
+VCLK CLK 0 PULSE(0 {vdd} 17n 100p 100p 5.9n 20n)
 VRSTN RSTN 0 PWL(0 0 60n 0 60.1n {vdd})
 
 * CONTROLLER AND SEQUENCER

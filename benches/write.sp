@@ -19,7 +19,7 @@ Veq eq_src 0 PULSE({vdd} 0 3.5n 100p 100p 14.4n 20n)
 Req eq_src eq 200
 Vwle wle_src 0 PULSE(0 {vdd} 4n 100p 100p 11.9n 20n)
 Rwle wle_src wle 200
-Vdwle dwle_src 0 PULSE(0 {vdd} 4n 100p 100p 15.4n 20n)
+Vdwle dwle_src 0 PULSE(0 {vdd} 4n 100p 100p 17.9n 20n)
 Rdwle dwle_src dwle 200
 Vse se_src 0 PULSE(0 {vdd} 8n 100p 100p 8.9n 20n)
 Rse se_src se 200

@@ -5,7 +5,7 @@ XPREQ BL BLB SP PRE EQ VBLP_T VBLP_C VSS preq
 XLATCH BL BLB SN VSS sa_latch
 XRESTORE BL BLB SP RSTB VDD sa_restore
 XDRIVE SN IREF SE SE2 PRE VDD VSS sa_drive
-XTRIM BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS trim_array
+XTRIM BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE VDD VSS trim_array
 
 * WIRE ESTIMATES
 CWBL BL VSS 4f

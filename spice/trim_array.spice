@@ -1,4 +1,4 @@
-.subckt trim_array BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt trim_array BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE VDD VSS
 
 * SIGN INVERTER
 XPS SIGNB TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,6 +18,7 @@ XCT0_0_1 T0_0_1 T0_0_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT0_0_2 T0_0_2 T0_0_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT0_0_3 T0_0_3 BT0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWT0 BT0 GT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.5 um a unit, settles well under 100 ps
+XRT0 BT0 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; resets a floating plate every precharge, so a unit that is off keeps no charge from earlier cycles
 
 * BL BANK BIT 1 GATE
 XPT1a NT1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,6 +38,7 @@ XCT1_1_1 T1_1_1 T1_1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT1_1_2 T1_1_2 T1_1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT1_1_3 T1_1_3 BT1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWT1 BT1 GT1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 um a unit, settles well under 100 ps
+XRT1 BT1 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BL BANK BIT 2 GATE
 XPT2a NT2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,6 +66,7 @@ XCT2_3_1 T2_3_1 T2_3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2_3_2 T2_3_2 T2_3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT2_3_3 T2_3_3 BT2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWT2 BT2 GT2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 um a unit, settles well under 100 ps
+XRT2 BT2 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BL BANK BIT 3 GATE
 XPT3a NT3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,6 +110,7 @@ XCT3_7_1 T3_7_1 T3_7_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3_7_2 T3_7_2 T3_7_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCT3_7_3 T3_7_3 BT3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWT3 BT3 GT3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 um a unit, settles well under 100 ps
+XRT3 BT3 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BLB BANK BIT 0 GATE
 XPC0a NC0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,6 +126,7 @@ XCC0_0_1 C0_0_1 C0_0_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC0_0_2 C0_0_2 C0_0_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC0_0_3 C0_0_3 BC0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWC0 BC0 GC0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.5 um a unit, settles well under 100 ps
+XRC0 BC0 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BLB BANK BIT 1 GATE
 XPC1a NC1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,6 +146,7 @@ XCC1_1_1 C1_1_1 C1_1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC1_1_2 C1_1_2 C1_1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC1_1_3 C1_1_3 BC1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWC1 BC1 GC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 um a unit, settles well under 100 ps
+XRC1 BC1 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BLB BANK BIT 2 GATE
 XPC2a NC2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,6 +174,7 @@ XCC2_3_1 C2_3_1 C2_3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC2_3_2 C2_3_2 C2_3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC2_3_3 C2_3_3 BC2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWC2 BC2 GC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 um a unit, settles well under 100 ps
+XRC2 BC2 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BLB BANK BIT 3 GATE
 XPC3a NC3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -211,5 +218,6 @@ XCC3_7_1 C3_7_1 C3_7_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC3_7_2 C3_7_2 C3_7_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCC3_7_3 C3_7_3 BC3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWC3 BC3 GC3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 um a unit, settles well under 100 ps
+XRC3 BC3 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends trim_array

@@ -37,24 +37,23 @@ clearing trial bits after a BL win and ends near the zero code.
 Fix
 ---
 
-Not made in the bench, which measures what the column does. The bench now
-ends each trip search with a bracket check (two codes above and below the
-result), so a search that followed the history prints its result as
-``trip_trimmed_mv`` and leaves ``offset_mv`` missing. The history must be
-removed in the sense core (for example by holding the bottom plates of
-unselected units at a fixed level instead of letting them float) and
-``offset_mv`` measured again. A controller that fires the latch twice for
-each bit and keeps the second decision was tried on a scratch copy at tt (ten
-samples, ten cycles to ``cal_done``). The codes then moved (12 to 17), the
-worst trimmed trip point that passed its check fell from 10.56 mV to 6.29 mV,
-and seven of the ten trimmed results passed the bracket check, as before.
-Samples 4 and 7 still stopped one or two units short of their +10 mV offsets.
-The committed controller still decides each bit once, because the read bench
-is built around its five-clock calibration.
+Two changes removed the history.
 
-Run
----
+- Every bottom plate of the trim array is reset to VSS by a 0.42 um NMOS
+  gated by PRE, so a unit that is off starts each cycle with the same charge
+  whatever it saw before. With it, the cal bench at tt gave ``offset_mv`` from
+  0.20 mV to 2.14 mV over ten samples, with every bracket check passed, and ss,
+  ff and sf likewise (worst 3.40 mV at sf). The reset adds eight minimum gates
+  to PRE.
+- At fs the bracket check still failed in 8 of 10 samples. A bitline restored
+  high with the slow NMOS at 0 C is not yet back at VDD/2 when DWL falls 1.5 ns
+  into the precharge, so the dummy on the winning side kept part of the
+  restored level and favoured the last winner. DWLE now stays high until 2 ns
+  into the next cycle, 4 ns of precharge in all, and ``offset_mv`` at fs ran
+  from 0.18 mV to 2.73 mV over ten samples. Rows and dummy selects therefore
+  change at the controller clock's falling edge, 3 ns into the cycle, in the
+  read bench.
 
-Cal bench, schematic, ten mismatch samples at every corner, and one run at tt
-without mismatch written out by hand (BL, BLB, DOUT, the trim and the bottom
-plates of bit 0).
+The bench's bracket check (two codes above and below the result) stays, so a
+search that follows a history prints ``trip_trimmed_mv`` and leaves
+``offset_mv`` missing.
