@@ -18,4 +18,10 @@ trip codes share one 8-bit field (the trimmed result until the last clock
 edge, then the untrimmed one). Any ``d_cosim`` top must keep every port at 32
 bits or fewer.
 
-Run: cal bench at tt, schematic, and a logic-only copy of the deck run by hand.
+The read bench top needed 36 outputs, so it has two output vectors of 18 bits
+(row and dummy selects, then trim, data and status). With two vectors the
+instance lists them in port order, each with its most significant bit first.
+A test top with 32 outputs ran and the same top with 33 stalled.
+
+Runs: cal bench at tt, schematic, a logic-only copy of the deck run by hand, and
+the read bench at tt.

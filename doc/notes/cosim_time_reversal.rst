@@ -15,7 +15,14 @@ The calibration bench clocks the controller at 17.5 ns instead, after the SE
 edge has settled and before PRE rises at 18 ns. DOUT is still held there. Runs
 with the clock at 16.5 ns and at 17.5 ns printed no error and gave the same
 trip codes, and the 50 mismatch runs at the five corners are clean at 17.5 ns.
-The read bench may see the same error if its clock edge meets a large analog
-edge.
 
-Run: cal bench at tt, schematic.
+The read bench showed the same error, 59 times at tt, at the clock edges where
+the top's outputs change, with all 32 reads right. There the steps back were
+2 ps to 7 ps and always after the input edge that caused them, so the logic
+state was never wrong. The shim reports a step back longer than one tick of the
+Verilog time precision, and the read top is written with a 10 ps precision
+(``timescale 1ns/10ps``), far finer than the 20 ns cycle. That removed every
+message with the same 32 reads. A zero ``d_cosim`` delay did not help
+(34 messages).
+
+Runs: cal bench at tt, schematic; read bench at tt, schematic.

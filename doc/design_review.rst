@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was read against the specification before design work, and the first
+cut was read again with its measured figures. Each fault below was shown with a
+concrete case. The table keeps the case, how severe it is, the fix taken and the
+bench or run that covers it, with its state in the last sign-off run
+(``signoff run signoff/brasense.toml``, schematic). Rows that are still open
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In this kit sf is fast NMOS with slow PMOS and fs the reverse, so the
+       stored "1", the restore race and SN headroom had been checked at the
+       easy corner.
+     - high
+     - Worst cases taken from the kit's parameter shifts; the corners hold sf
+       at 85 C and fs at 0 C.
+     - read and sense benches at sf (85 C) and fs (0 C); row ``stored_one_cold`` (cell bench at fs, 1546 mV): met
+   * - 2
+     - A complementary trim with 2 um units hung 70 fF or more on each latch
+       node, doubling the restore energy and costing up to 20 mV of signal
+       at an off-centre code.
+     - high
+     - Sign-and-magnitude banks, only the connected units load one side; Cs
+       sized with the trim at full scale.
+     - row ``signal_full_trim`` (signal bench, trim forced to both ends, ss, fs, ff, worst 65 mV at fs): met; read energy per rail at tt: pending
+   * - 3
+     - The wordline's closing edge pulls about 0.3 fC out of every cell, and a
+       dummy reset after its wordline closed missed that shift.
+     - high
+     - The dummy node is set to VDD/2 through its own access device while its
+       wordline stays open into the precharge, so it carries the same kick.
+     - cell bench prints the stored levels and the dummy after the wordlines fall; ``cell_signal`` (read bench, every corner, worst 104 mV at fs): met
+   * - 4
+     - A 4 um by 0.5 um latch pair on a 110 fF bitline made the I1 phase 2.3 ns
+       to 2.9 ns and the sense time at ss 5.4 ns to 5.9 ns.
+     - high
+     - Larger lvt latch sized from the ss load; bitline near 70 fF with the
+       sign-and-magnitude trim.
+     - row ``sense_time`` (sense bench at ss, 3.48 ns): met. The latch is 4 um, not 8 um, because a wider pair coupled SN's fall into the high bitline (doc/notes/sense_gate_coupling.rst)
+   * - 5
+     - An inverter delay chain runs twice as fast at ff while SN follows C/I1,
+       so tap 1 came at a 70 mV to 80 mV split.
+     - high
+     - Current-starved chain fed from the drive's mirror, so the taps follow
+       C/I at every corner.
+     - rows ``split_at_tap1`` and ``droop`` (sense bench, every corner, 50, 100 and 200 mV): met
+   * - 6
+     - SE2 and RSTB released through the chain delay after SE fell, so restore
+       and I2 fought the next precharge.
+     - medium
+     - Every tap is gated by SE and releases within one gate delay of SE
+       falling.
+     - row ``restore_before_precharge`` (read bench, every corner, 0 ns): met; the sense bench prints ``release_ps``
+   * - 7
+     - Gate-switched mirror legs took 25 fC to 30 fC from the bias node at
+       each switch and restarted near 45 % of their current.
+     - medium
+     - Mirror gates stay on the bias; each leg is switched by a wide short
+       NMOS in series with its drain.
+     - sense bench prints ``bias_dip_mv`` (at most 13.6 mV at ff); ``cal_cycles`` and ``offset_after_cal`` from a supply ramp (cal bench, 10 samples at every corner): met
+   * - 8
+     - At VDD 1.98 V with VPP 3.0 V the access device stops the stored "1"
+       near 1.69 V to 1.77 V and the signal falls to about 49 mV.
+     - medium
+     - The stored "1" is budgeted at fs 0 C from the lower of VDD and VPP
+       less the access threshold; the crossing is a recorded case.
+     - recorded case: cell bench copy at VDD 1.98 V, VPP 3.0 V, 0 C (stored one 1716 mV at fs, worst signal 65 mV), doc/notes/array.rst
+   * - 9
+     - Fifty calibration runs on the whole column would take about
+       167 CPU minutes and push CI past two hours on two cores.
+     - high
+     - The cal bench holds the sense core with the real cell, dummy and
+       col_io loads and the controller, at most one CPU minute a run.
+     - cal bench at most one CPU minute a run (about 25 s); the whole sign-off run's CPU per bench is in the README
+   * - 10
+     - Two wordline drivers switching 9 fF each at 3.3 V took about 190 fJ
+       before contention.
+     - high
+     - Contention-free shifters with minimum thick devices, restore budget
+       set on a 70 fF bitline, energy printed per rail.
+     - rows ``read_energy`` and ``wordline_pulse_energy``: pending (0.60 pJ and 99 fJ at tt)
+   * - 11
+     - SN started at VBLP and spent the whole I1 phase falling, so the split
+       at tap 1 equalled the input and I2 did the sensing (4.63 ns at ss).
+     - high
+     - SN held near the latch's conduction point until SE rises; tap 1 where
+       the split reaches about 150 mV at ss.
+     - rows ``split_at_tap1`` (at least 150 mV at every corner) and ``sense_time``: met; planted fault ``i1_switch_on_tap1`` brings the dead time back and fails ``split_at_tap1``
+   * - 12
+     - Tap 2 fired at a split near 200 mV and the low bitline climbed back to
+       0.52 V to 0.69 V.
+     - high
+     - Tap 2 waits until the low bitline is under 0.3 V at every corner.
+     - row ``restore_low_peak`` (sense bench, every corner, at most 185 mV at fs): met
+   * - 13
+     - The pulldown-only write path was weaker than the restore PMOS, so a
+       write of 1 over a restored 0 failed (16 of 32 reads at tt).
+     - high
+     - A write path that drives one data line high and the other low through
+       a wider column select.
+     - rows ``write_flips_restored_latch`` (write bench, every corner) and ``checkerboard`` (read bench, every corner): met; planted fault ``write_data_swapped`` fails ``checkerboard_typical``
+   * - 14
+     - MIM tap ramps move with the MIM corner while the bitline and SN do
+       not, so tap 1 came near 127 mV at sf and tap 2 early at ff.
+     - medium
+     - Ramp capacitance that tracks the latch's load, or tap 2 taken from the
+       low bitline; both taps checked at sf, fs and ff.
+     - rows ``split_at_tap1`` and ``restore_low_peak`` at sf, fs and ff: met; the taps come late at sf (doc/notes/sense_tap_timing.rst)
+   * - 15
+     - The first cut's read took 0.98 pJ, with a floor near 0.48 pJ before
+       the phase inputs were metered.
+     - high
+     - Node-by-node budget; contention-free shifters, current-fed ramps,
+       narrower switches, fewer gates on WLE; the read bench prints each
+       block's share.
+     - row ``read_energy`` with per-block shares: pending, 0.60 pJ at tt
+   * - 16
+     - Calibration fired SE 1 ns after PRE fell with no wordline, a read
+       5 ns after with both wordlines up, so each trim unit was worth more in
+       a read and about 9 mV went unseen.
+     - medium
+     - Calibration uses the read's own PRE-to-SE timing, with both dummies
+       open and EQ toggled as in a read.
+     - cal bench with the read's PRE-to-SE timing and both dummies open; ``offset_after_cal`` at every corner: met after the trim plates were reset each precharge and the dummy wordline held into the next cycle (doc/notes/cal_decision_memory.rst)
+   * - 17
+     - The dummy's reset device stayed on after its wordline fell, so the
+       node lost the closing kick and a "1" lost about 11 mV.
+     - medium
+     - The dummy has no reset device; its node is set from the equalized
+       bitline through its own access device before DWL falls.
+     - cell bench ``dummy_after_mv`` and ``ref_error_mv`` (about -11 mV at tt); ``cell_signal`` at fs: met
+   * - 18
+     - Cs sized on the bitline at code zero gave 37 mV to 43 mV with the trim
+       forced to full scale.
+     - high
+     - Cs stays sized on the bitline with the trim at full scale, between
+       Cbl/15 and Cbl/12.
+     - row ``signal_full_trim`` at ss, fs and ff: met
+   * - 19
+     - A second Icarus instance in one deck cannot load, and ngspice only
+       warns, so a bench could run without its logic.
+     - high
+     - One SystemVerilog top per bench; every bench prints a figure that
+       fails when the co-simulation did not run.
+     - row ``cal_logic_ran``; cal and read benches print ``cosim_ran``; ``make test`` runs the cal deck without its .vvp and expects no figures: met
+   * - E1
+     - The read energy summed only VDD, VPP and the VBLP rails, while the
+       phase inputs were charged by unmetered bench sources (about 40 fJ of
+       gates in the plan), so a read of 430 fJ could pass the 400 fJ limit.
+     - high
+     - Every phase input (PRE, EQ, WLE, DWLE, SE, CSL, WE) is driven by an
+       inverter on its own metered rail, and its energy is part of
+       ``energy_pj`` (``energy_phase_fj``).
+     - read bench ``energy_phase_fj`` (159 fJ at tt) inside ``energy_pj``; ``read_energy``: pending
