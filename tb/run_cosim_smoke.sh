@@ -2,13 +2,7 @@
 set -u
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-    work="$SIGNOFF_DIR"
-    mkdir -p "$work"
-else
-    work="$(mktemp -d)"
-    trap 'rm -rf "$work"' EXIT
-fi
+. "$root/tb/work_folder.sh"
 
 # COMPILE
 if ! iverilog -g2012 -o "$work/brasense_ctrl_cosim.vvp" \

@@ -3,13 +3,7 @@ set -u
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
 pdk="${PDK_ROOT:-/opt/pdk}"
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-    work="$SIGNOFF_DIR"
-    mkdir -p "$work"
-else
-    work="$(mktemp -d)"
-    trap 'rm -rf "$work"' EXIT
-fi
+. "$root/tb/work_folder.sh"
 
 # DECK COPY
 # The models, supplies and leaf blocks that signoff would add are given here
