@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and the first
 cut was read again with its measured figures. Each fault below was shown with a
 concrete case. The table keeps the case, how severe it is, the fix taken and the
 bench or run that covers it, with its state in the last sign-off run
-(``signoff run signoff/brasense.toml``, schematic). Rows that are still open
+(``.ci/run`` on a clean clone, schematic). Rows that are still open
 stand in ``signoff/pending``.
 
 .. list-table::
@@ -46,7 +46,7 @@ stand in ``signoff/pending``.
      - high
      - Larger lvt latch sized from the ss load; bitline near 70 fF with the
        sign-and-magnitude trim.
-     - row ``sense_time`` (sense bench at ss, 3.48 ns): met. The latch is 4 um, not 8 um, because a wider pair coupled SN's fall into the high bitline (doc/notes/sense_gate_coupling.rst)
+     - row ``sense_time`` (sense bench at ss, 3.59 ns): met. The latch is 4 um, not 8 um, because a wider pair coupled SN's fall into the high bitline (doc/notes/sense_gate_coupling.rst)
    * - 5
      - An inverter delay chain runs twice as fast at ff while SN follows C/I1,
        so tap 1 came at a 70 mV to 80 mV split.
@@ -101,7 +101,7 @@ stand in ``signoff/pending``.
        0.52 V to 0.69 V.
      - high
      - Tap 2 waits until the low bitline is under 0.3 V at every corner.
-     - row ``restore_low_peak`` (sense bench, every corner, at most 185 mV at fs): met
+     - row ``restore_low_peak`` (sense bench, every corner, at most 226 mV at fs): met
    * - 13
      - The pulldown-only write path was weaker than the restore PMOS, so a
        write of 1 over a restored 0 failed (16 of 32 reads at tt).
