@@ -159,6 +159,6 @@ stand in ``signoff/pending``.
        gates in the plan), so a read of 430 fJ could pass the 400 fJ limit.
      - high
      - Every phase input (PRE, EQ, WLE, DWLE, SE, CSL, WE) is driven by an
-       inverter on its own metered rail, and its energy is part of
+       inverter on the metered phase rail, and its energy is part of
        ``energy_pj`` (``energy_phase_fj``).
      - read bench ``energy_phase_fj`` (159 fJ at tt) inside ``energy_pj``; ``read_energy``: pending
