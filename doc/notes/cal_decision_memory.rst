@@ -57,3 +57,6 @@ Two changes removed the history.
 The bench's bracket check (two codes above and below the result) stays, so a
 search that follows a history prints ``trip_trimmed_mv`` and leaves
 ``offset_mv`` missing.
+
+Runs: cal bench, ten mismatch samples at each corner, schematic (``signoff sim``); the split
+history from a copy of the cal deck run by hand at tt, schematic.

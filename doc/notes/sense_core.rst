@@ -119,7 +119,8 @@ integrate them over the second cycle.
 Results
 -------
 
-Schematic, sense testbench, sig = 50 mV.
+Schematic, sense testbench, sig = 50 mV, from the sign-off run of ``.ci/run`` on a clean clone
+(commit 990d5a8), with the trim plates reset during precharge.
 
 .. list-table::
    :header-rows: 1
@@ -131,35 +132,35 @@ Schematic, sense testbench, sig = 50 mV.
      - sf
      - fs
    * - sense_time_ns
-     - 2.60
-     - 3.48
-     - 1.83
-     - 2.96
-     - 3.45
+     - 2.66
+     - 3.59
+     - 1.86
+     - 3.03
+     - 3.51
    * - droop_pct
+     - 15.0
+     - 14.0
+     - 15.6
      - 16.6
-     - 15.2
-     - 17.0
-     - 18.3
-     - 13.8
+     - 12.6
    * - split_se_mv
-     - 60
-     - 55
-     - 71
-     - 67
-     - 49
+     - 59.6
+     - 54.6
+     - 68.3
+     - 64.7
+     - 47.6
    * - split_tap1_mv
-     - 218
-     - 189
-     - 205
-     - 228
-     - 169
+     - 203
+     - 172
+     - 192
+     - 208
+     - 161
    * - sn_tap1_mv
-     - 174
-     - 116
-     - 254
-     - 147
-     - 83
+     - 166
+     - 109
+     - 248
+     - 141
+     - 76.5
    * - tap1_ns
      - 0.86
      - 1.16
@@ -170,46 +171,46 @@ Schematic, sense testbench, sig = 50 mV.
      - 1.71
      - 2.26
      - 1.12
-     - 1.84
-     - 2.46
+     - 1.85
+     - 2.47
    * - low_tap2_mv
-     - 75
-     - 157
-     - 95
-     - 72
-     - 186
+     - 128
+     - 210
+     - 150
+     - 136
+     - 227
    * - low_peak_mv
-     - 74
-     - 156
-     - 95
-     - 71
-     - 185
+     - 128
+     - 209
+     - 148
+     - 136
+     - 226
    * - bias_dip_mv
-     - 8.6
-     - 2.6
-     - 13.6
-     - 6.5
-     - 1.8
+     - 7.82
+     - 1.44
+     - 13.7
+     - 5.42
+     - 1.69
    * - release_ps
-     - 95
+     - 94.7
      - 133
-     - 70
+     - 70.4
      - 109
      - 112
    * - core_energy_fj
-     - 121
-     - 102
-     - 142
-     - 97
-     - 98
+     - 123
+     - 105
+     - 145
+     - 99.0
+     - 101
    * - chain_energy_fj
-     - 72
-     - 61
-     - 88
-     - 60
-     - 59
+     - 72.3
+     - 60.9
+     - 88.1
+     - 60.2
+     - 58.6
 
-Droop in percent at the three input levels.
+Droop in percent at the three input levels, same run.
 
 .. list-table::
    :header-rows: 1
@@ -221,33 +222,35 @@ Droop in percent at the three input levels.
      - sf
      - fs
    * - 50 mV
+     - 15.0
+     - 14.0
+     - 15.6
      - 16.6
-     - 15.2
-     - 17.0
-     - 18.3
-     - 13.8
+     - 12.6
    * - 100 mV
-     - 15.9
-     - 14.5
-     - 16.6
-     - 17.4
-     - 13.5
+     - 14.4
+     - 12.9
+     - 15.2
+     - 15.7
+     - 11.9
    * - 200 mV
+     - 15.1
+     - 13.0
+     - 16.2
      - 16.4
-     - 14.7
-     - 17.5
-     - 17.9
-     - 10.4
+     - 9.18
 
-The tightest rows are droop at sf (18.3 % against the specification's 20 %) and the low bitline at tap 2 at fs
-(186 mV against 200 mV). Tap 1 tracks the latch poorly between sf and fs, because the ramp detector is a PMOS
-threshold while the latch is NMOS, so both taps are set for fs and come 0.3 to 0.4 ns late at sf
-(see sense_tap_timing.rst).
+The tightest rows are droop at sf (16.6 % against the specification's 20 %) and the low bitline
+at tap 2 at fs (227 mV against the project's 300 mV row; the plan's 200 mV target at fs is
+missed in this run, against 186 mV in the sense bench run before the trim plates were reset). Tap 1 tracks the
+latch poorly between sf and fs, because the ramp detector is a PMOS threshold while the latch is NMOS, so
+both taps are set for fs and come late at sf (see sense_tap_timing.rst).
 
 Energy
 ------
 
-All of the core's VDD energy passes the SP switch. At tt it is 121 fJ, of which the restore of the high bitline
+All of the core's VDD energy passes the SP switch. At tt it was 121 fJ in the sense bench run before the trim
+plates were reset (123 fJ in the run above), of which the restore of the high bitline
 and the open cell (about 63 fF from 0.74 V to VDD) is about 110 fJ and SP about 10 fJ. The bitline with its real
 loads is heavier than the 52 fF of the energy plan, so the 95 fJ restore budget is exceeded by the load, not by a
 race. The chain takes 72 fJ at tt. About 23 fJ of it charges SE2 and RSTB with the I2 and SP switch gates, 13 fJ

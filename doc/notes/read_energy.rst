@@ -1,0 +1,52 @@
+Read energy over the limit
+==========================
+
+The read bench meters every block on its own source and prints the largest of
+the 32 reads as ``energy_pj``. The specification's limit is 0.4 pJ at tt, and
+the schematic is at 0.602 pJ. The row stays on the pending list.
+
+Shares of the largest read at tt, from ``.ci/run`` on a clean clone
+(commit 990d5a8), schematic:
+
+=========================== ======
+Block                       fJ
+=========================== ======
+wordline drivers (VDD, VPP) 196
+phase inverters             159
+sense core                  124
+delay chain                 73
+column IO                   46
+precharge rails             3
+=========================== ======
+
+The phase inverters were measured one at a time in a copy of the read deck at
+tt (one read cycle, schematic, before the trim plate reset): WLE 58 fJ, SE
+29 fJ, PRE 21 fJ, CSL 19 fJ, DWLE 10 fJ, EQ 9 fJ and WE under 1 fJ. WLE drives
+the select gate of all 18 wordline drivers on every cycle, although only two of
+them fire.
+
+Attempts, each a read bench run at tt, schematic:
+
+- Each phase through two inverters: 0.729 pJ, 258 fJ of it in the phase
+  buffers, because the buffers' own gates and drains switch every cycle.
+- One inverter a phase, fed by the inverted phase: 0.583 pJ (147 fJ in the
+  phases).
+- The rebuilt delay chain and narrower drive switches in the core, with the
+  contention-free wordline driver: 0.576 pJ.
+- The trim plate reset on PRE (eight minimum gates) and its charge from the
+  precharge rails: 0.602 pJ.
+
+What is left needs a change of structure rather than of sizes: a predecoded
+wordline enable, so that WLE switches four gates rather than eighteen, and a
+wordline driver with fewer thick-oxide gates (see array.rst).
+
+Two bench faults met on the way
+-------------------------------
+
+- A transient step of 20 ps also capped the largest step at 20 ps, so the
+  1.2 us read took 16 minutes of CPU before the logic even ran. The deck now
+  asks for 100 ps, and the edges are still resolved at the sources'
+  breakpoints. A run takes about 110 s.
+- In the control block, ``let x = a > b`` wrote a file named after ``b``,
+  because ngspice takes ``>`` as an output redirection, and ``correct_bits``
+  came out empty. The deck uses ``gt``.
