@@ -43,10 +43,12 @@ wordline driver with fewer thick-oxide gates (see array.rst).
 Two bench faults met on the way
 -------------------------------
 
-- A transient step of 20 ps also capped the largest step at 20 ps, so the
-  1.2 us read took 16 minutes of CPU before the logic even ran. The deck now
-  asks for 100 ps, and the edges are still resolved at the sources'
-  breakpoints. A run takes about 110 s.
+- A transient step of 20 ps also capped the largest step at 20 ps. A 20 ns
+  copy of the read deck without its logic ran at about 0.4 s of CPU per ns,
+  which puts the 1.2 us read near 8 minutes against the plan's 5. The deck
+  asks for 100 ps, the edges are still resolved at the sources' breakpoints,
+  and a run takes about 110 s. The read's figures were not compared at both
+  steps; the cal bench found the same trip codes at 20 ps and 100 ps.
 - In the control block, ``let x = a > b`` wrote a file named after ``b``,
   because ngspice takes ``>`` as an output redirection, and ``correct_bits``
   came out empty. The deck uses ``gt``.
