@@ -107,7 +107,6 @@ save v(xcol.bl) v(xcol.blb) v(read) v(blhigh) v(caldone) v(seqdone) v(ran) v(c5)
 tran 100p 1200n
 
 * STATUS BITS AT THE END
-let tend = 1199n
 let half = vddc/2
 foreach bit ran caldone seqdone c5 c4 c3 c2 c1 c0
   let b_$bit = -1
@@ -142,6 +141,5 @@ let rstb = v(xcol.rstb)
 set wr_singlescale
 set wr_vecnames
 wrdata read_wave.txt bl blb read bl_high pre rstb p_wl p_vpp p_sa p_tc p_io p_blpt p_blpc p_ph p_log p_bias
-echo "vdd_v = $&vddc"
 .endc
 .end

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Read bench figures from the waveforms that benches/read.sp writes."""
 
 import argparse
 import os

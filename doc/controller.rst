@@ -52,6 +52,17 @@ A BL win means the trial code puts too much trim on BL, so the code must go
 down. The result is the highest code at which BLB still wins, or 0 when BL wins
 at every code.
 
+Output timing
+-------------
+
+``row``, ``dsel_t``, ``dsel_c``, ``trim`` and ``din_phys`` change just after the
+rising clock edge, at 17 ns of the 20 ns cycle, while the dummy wordline of the
+current read stays open until 2 ns of the next cycle. The column needs these
+selects latched at the start of the cycle, between the fall of DWLE and the
+rise of WLE. The read bench top (``tb/read_top.sv``) latches them at the
+falling clock edge, 3 ns into the cycle. The latch is not yet in the
+controller, and the pending list keeps it as an open item.
+
 Trim mapping
 ------------
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the small read bench waveform cases used by tests/test_read_measure.py."""
 
 import numpy as np
 
