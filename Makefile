@@ -1,6 +1,7 @@
 CONFIG := signoff/brasense.toml
 CORNER ?= tt
 CTRL := rtl/brasense_ctrl.sv
+LATCH := rtl/brasense_select_latch.sv
 VVP := build/rtl/brasense_ctrl.vvp build/rtl/read_top.vvp build/rtl/cal_top.vvp
 
 .PHONY: all rtl read sense cal test test-logic test-cosim test-python signoff
@@ -14,11 +15,11 @@ build/rtl/brasense_ctrl.vvp: $(CTRL) rtl/brasense_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s brasense_ctrl_cosim -o $@ $^
 
-build/rtl/read_top.vvp: tb/read_top.sv $(CTRL)
+build/rtl/read_top.vvp: tb/read_top.sv $(CTRL) $(LATCH)
 	mkdir -p build/rtl
 	iverilog -g2012 -s read_top -o $@ $^
 
-build/rtl/cal_top.vvp: tb/cal_top.sv $(CTRL)
+build/rtl/cal_top.vvp: tb/cal_top.sv $(CTRL) $(LATCH)
 	mkdir -p build/rtl
 	iverilog -g2012 -s cal_top -o $@ $^
 

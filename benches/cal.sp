@@ -43,7 +43,9 @@ XBCSL CSLI CSL VDD 0 bench_buffer
 * The controller clock rises at 17.5 ns of the cycle, not 17 ns. An Icarus edge
 * inside the SE fall made ngspice step back behind the Verilog time, which the
 * shim reports as a time reversal error. DOUT holds until PRE at 18 ns.
-VCLK CLK 0 PULSE(0 {vdd} 19.5n 100p 100p 9.9n 20n)
+* The falling edge, 2.9 ns into the next cycle, latches the selects and the trim
+* after DWLE has fallen and before it rises again.
+VCLK CLK 0 PULSE(0 {vdd} 19.5n 100p 100p 5.4n 20n)
 
 * CONTROLLER AND TRIP SEARCH
 XBOUT DOUT SAOUT VDD 0 bench_buffer

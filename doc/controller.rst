@@ -57,11 +57,14 @@ Output timing
 
 ``row``, ``dsel_t``, ``dsel_c``, ``trim`` and ``din_phys`` change just after the
 rising clock edge, at 17 ns of the 20 ns cycle, while the dummy wordline of the
-current read stays open until 2 ns of the next cycle. The column needs these
-selects latched at the start of the cycle, between the fall of DWLE and the
-rise of WLE. The read bench top (``tb/read_top.sv``) latches them at the
-falling clock edge, 3 ns into the cycle. The latch is not yet in the
-controller, and the pending list keeps it as an open item.
+current read stays open until 2 ns of the next cycle. They reach the column
+through ``rtl/brasense_select_latch.sv``, which takes them at the falling clock
+edge. That edge must come after DWLE falls and before WLE rises; both benches
+clock the controller high from 17 ns (17.5 ns in the cal bench) to about 3 ns
+of the next cycle. The latch resets to the calibration selects (both dummies,
+trim ``1_0000``, no row), and its own testbench
+(``tb/brasense_select_latch_tb.sv``) runs with the controller's in
+``tb/run_logic.sh``.
 
 Trim mapping
 ------------

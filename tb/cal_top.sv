@@ -1,5 +1,5 @@
 // Calibration bench top: the controller followed by two bisections of the latch trip point.
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module cal_top (
     input  logic [2:0]  in_vec,       // {clk, rst_n, sa_out}
@@ -17,8 +17,8 @@ module cal_top (
     logic        force_en;
     logic [15:0] row;
     logic        ctrl_dsel_t, ctrl_dsel_c;
-    logic [4:0]  trim;
-    logic        din_phys, dout, cal_done;
+    logic [4:0]  ctrl_trim;
+    logic        ctrl_din, dout, cal_done;
 
     brasense_ctrl controller (
         .clk        (clk),
@@ -31,10 +31,28 @@ module cal_top (
         .row        (row),
         .dsel_t     (ctrl_dsel_t),
         .dsel_c     (ctrl_dsel_c),
-        .trim       (trim),
-        .din_phys   (din_phys),
+        .trim       (ctrl_trim),
+        .din_phys   (ctrl_din),
         .dout       (dout),
         .cal_done   (cal_done)
+    );
+
+    logic        dsel_t, dsel_c;
+    logic [4:0]  trim;
+
+    brasense_select_latch selects (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .row_next    (row),
+        .dsel_t_next (ctrl_dsel_t),
+        .dsel_c_next (ctrl_dsel_c),
+        .trim_next   (ctrl_trim),
+        .din_next    (ctrl_din),
+        .row         (),
+        .dsel_t      (dsel_t),
+        .dsel_c      (dsel_c),
+        .trim        (trim),
+        .din_phys    ()
     );
 
     // CALIBRATION LENGTH
@@ -155,8 +173,8 @@ module cal_top (
     // Both dummies stay open through the searches, as during calibration.
     assign out_vec = {
         phase == FINISHED,            // 30
-        ctrl_dsel_t | searching,      // 29
-        ctrl_dsel_c | searching,      // 28
+        dsel_t | searching,           // 29
+        dsel_c | searching,           // 28
         trim,                         // 27:23
         code,                         // 22:15, injected split
         result,                       // 14:7

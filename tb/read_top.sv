@@ -81,28 +81,33 @@ module read_top (
     end
 
     // CYCLE-START LATCH
-    // Rows, dummy selects, trim and the write strobe change at the falling clock edge, early in
-    // the cycle, because the dummy wordline stays open past the rising edge into the precharge.
+    // The write strobe and the bench's expectations move with the column selects, at the
+    // falling clock edge.
     logic [15:0] row_q;
     logic        dsel_t_q, dsel_c_q, din_q, write_q, read_q, bl_high_q;
     logic [4:0]  trim_q;
 
+    brasense_select_latch selects (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .row_next    (row),
+        .dsel_t_next (dsel_t),
+        .dsel_c_next (dsel_c),
+        .trim_next   (trim),
+        .din_next    (din_phys),
+        .row         (row_q),
+        .dsel_t      (dsel_t_q),
+        .dsel_c      (dsel_c_q),
+        .trim        (trim_q),
+        .din_phys    (din_q)
+    );
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            row_q     <= '0;
-            dsel_t_q  <= 1'b0;
-            dsel_c_q  <= 1'b0;
-            trim_q    <= 5'b10000;
-            din_q     <= 1'b0;
             write_q   <= 1'b0;
             read_q    <= 1'b0;
             bl_high_q <= 1'b0;
         end else begin
-            row_q     <= row;
-            dsel_t_q  <= dsel_t;
-            dsel_c_q  <= dsel_c;
-            trim_q    <= trim;
-            din_q     <= din_phys;
             write_q   <= cal_done && writing;
             read_q    <= cal_done && reading;
             bl_high_q <= addr[0] ^ addr[3];

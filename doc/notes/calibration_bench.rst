@@ -57,7 +57,9 @@ Cycles      Step
 Both dummy wordlines open in every cycle of both searches, as they do during
 calibration, so each bitline carries one access device and one cell
 capacitor. The controller clock rises at 17.5 ns of each cycle (see
-``cosim_time_reversal.rst``). The run ends at 541 ns.
+``cosim_time_reversal.rst``) and falls 2.9 ns into the next, where
+``brasense_select_latch`` passes the trim and the dummy selects to the column.
+The run ends at 541 ns.
 
 Input split
 -----------

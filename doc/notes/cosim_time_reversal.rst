@@ -23,6 +23,8 @@ state was never wrong. The shim reports a step back longer than one tick of the
 Verilog time precision, and the read top is written with a 10 ps precision
 (``timescale 1ns/10ps``), far finer than the 20 ns cycle. That removed every
 message with the same 32 reads. A zero ``d_cosim`` delay did not help
-(34 messages).
+(34 messages). The cal top showed the same errors at its falling clock edge
+once the select latch was clocked there, and now has the same 10 ps precision;
+its trip points at tt and fs were unchanged.
 
 Runs: cal bench at tt, schematic; read bench at tt, schematic.

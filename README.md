@@ -13,6 +13,7 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
                                           (TRIM4..0)                 col_io (CSL, WE, DIN, DOUT)
                                                                      delay_chain: SE -> SE2 (I2), RSTB (restore)
   brasense_ctrl (SystemVerilog): SAR trim at start-up, row and dummy decode, data polarity
+  brasense_select_latch: holds rows, dummy selects, trim and data from the clock's falling edge
 ```
 
 ## Results
@@ -98,7 +99,7 @@ The whole sign-off run took 8.1 minutes on 8 cores and 41 CPU minutes (50 cal ru
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits |
-| `rtl/` | the controller and its `d_cosim` wrapper |
+| `rtl/` | the controller, its select latch and its `d_cosim` wrapper |
 | `tb/` | controller testbench, bench tops for the read and calibration decks, co-simulation tests |
 | `benches/` | ngspice decks, bench parts and measurement scripts |
 | `tests/` | tests of the measurement scripts, their cases and the planted faults |
