@@ -6,7 +6,7 @@ the 32 reads as ``energy_pj``. The specification's limit is 0.4 pJ at tt, and
 the schematic is at 0.602 pJ. The row stays on the pending list.
 
 Shares of the largest read at tt, from ``.ci/run`` on a clean clone
-(commit 990d5a8), schematic:
+(commit 45474f7), schematic:
 
 =========================== ======
 Block                       fJ
@@ -14,7 +14,7 @@ Block                       fJ
 wordline drivers (VDD, VPP) 196
 phase inverters             159
 sense core                  124
-delay chain                 73
+delay chain                 74
 column IO                   46
 precharge rails             3
 =========================== ======

@@ -120,7 +120,7 @@ Results
 -------
 
 Schematic, sense testbench, sig = 50 mV, from the sign-off run of ``.ci/run`` on a clean clone
-(commit 990d5a8), with the trim plates reset during precharge.
+(commit 990d5a8; unchanged at 45474f7), with the trim plates reset during precharge.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ Figures from the schematic (every block as transistors, the controller in Icarus
 | checkerboard (16 words written, read twice) | 32 of 32 | 32 | every corner | read | met |
 | checkerboard on the block schematics | 32 of 32 | 32 | tt | read_schematic | met |
 | cell signal at SE, toward the stored data | at least 50 mV | 103.7 mV | fs | read | met |
-| offset after calibration, 10 samples | within 10 mV | 3.55 mV | ss sample 6 | cal | met |
+| offset after calibration, 10 samples | within 10 mV | 4.04 mV | ss sample 9 | cal | met |
 | calibration cycles | at most 40 | 5 | every corner | cal | met |
 | offset before trim (sigma, stretch) | reported | 6.81 mV | tt | cal | reported |
 | sense time, 50 mV | at most 4 ns | 3.59 ns | ss | sense | met |
@@ -38,9 +38,9 @@ Figures from the schematic (every block as transistors, the controller in Icarus
 | wordline energy, one pulse | at most 70 fJ | 98.8 fJ | tt | cell | pending |
 | logic bench failures, unknown outputs after reset | 0 | 0 | | logic | met |
 
-The read energy at tt splits into wordline drivers 196 fJ (VPP 162 fJ of it), phase inverters 159 fJ, sense core 124 fJ, delay chain 73 fJ, column IO 46 fJ and precharge rails 3 fJ. The controller's output gates (58 fJ) and the 10 uA reference (360 fJ a cycle, shared in a macro) are printed beside it.
+The read energy at tt splits into wordline drivers 196 fJ (VPP 162 fJ of it), phase inverters 159 fJ, sense core 124 fJ, delay chain 74 fJ, column IO 46 fJ and precharge rails 3 fJ. The controller's output gates (58 fJ) and the 10 uA reference (360 fJ a cycle, shared in a macro) are printed beside it.
 
-These figures come from `.ci/run` on a clean clone at commit 2114d61, on the schematics. The model rows and the controller's flow rows are not built yet.
+These figures come from `.ci/run` on a clean clone at commit 45474f7, on the schematics. The model rows and the controller's flow rows are not built yet.
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons and best figures.
 
@@ -83,16 +83,16 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 
 | Bench | What it runs | CPU per run |
 |---|---|---|
-| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 107 s |
-| read_schematic | the read deck on every block's schematic, through the run's header | 109 s |
-| cal | sense core with the real column loads, SAR calibration from a supply ramp, then trip-point searches with the trim found and at zero | 27 s |
-| sense | one read at a set input (50, 100, 200 mV), sense time, droop, taps, restore, core and chain energy | 9 s |
-| signal | a read of a "1" and a "0" with the trim at either full-scale end | 17 s |
-| write | a write that overturns a restored latch, both ways | 7 s |
-| cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 11 s |
+| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 113 s |
+| read_schematic | the read deck on every block's schematic, through the run's header | 110 s |
+| cal | sense core with the real column loads, SAR calibration from a supply ramp, then trip-point searches with the trim found and at zero | 22 s |
+| sense | one read at a set input (50, 100, 200 mV), sense time, droop, taps, restore, core and chain energy | 7 s |
+| signal | a read of a "1" and a "0" with the trim at either full-scale end | 13 s |
+| write | a write that overturns a restored latch, both ways | 5 s |
+| cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 9 s |
 | logic | controller testbench in Icarus | under 1 s |
 
-The whole sign-off run took 8.1 minutes on 8 cores and 41 CPU minutes (50 cal runs make 23 of them), with three planted faults rerun in 150 s.
+The whole `.ci/run` took 6.8 minutes on 8 cores and 36 CPU minutes (the 51 cal runs make 19 of them), with three planted faults rerun in 112 s. The times per run are wall times of single-threaded ngspice runs in that run's folders.
 
 ## Layout of the repository
 
