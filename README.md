@@ -38,7 +38,7 @@ Figures from the schematic (every block as transistors, the controller in Icarus
 | wordline energy, one pulse | at most 70 fJ | 98.8 fJ | tt | cell | pending |
 | logic bench failures, unknown outputs after reset | 0 | 0 | | logic | met |
 
-The read energy at tt splits into wordline drivers 196 fJ (VPP 162 fJ of it), phase inverters 159 fJ, sense core 124 fJ, delay chain 74 fJ, column IO 46 fJ and precharge rails 3 fJ. The controller's output gates (58 fJ) and the 10 uA reference (360 fJ a cycle, shared in a macro) are printed beside it.
+The read energy at tt splits into wordline drivers 196 fJ (VPP 161 fJ of it), phase inverters 159 fJ, sense core 124 fJ, delay chain 74 fJ, column IO 46 fJ and precharge rails 3 fJ. The controller's output gates (58 fJ) and the 10 uA reference (360 fJ a cycle, shared in a macro) are printed beside it.
 
 These figures come from `.ci/run` on a clean clone at commit 45474f7, on the schematics. The model rows and the controller's flow rows are not built yet.
 
