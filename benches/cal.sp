@@ -2,6 +2,7 @@ brasense calibration and latch trip point
 
 .include $ROOT/spice/sense_core.spice
 .include $ROOT/spice/delay_chain.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/benches/bench_parts.spice
 
 * The trim chains have floating inner nodes, so every node gets a 1 Tohm shunt.
@@ -17,7 +18,8 @@ VVPP VPP 0 PWL(0 0 2n {vpp})
 VBLP VBLPS 0 PWL(0 0 2n {vdd/2})
 RBLPT VBLPS VBLP_T 20
 RBLPC VBLPS VBLP_C 20
-IREF VDD IREF PWL(0 0 2n 10u)
+IREF VDD NBIAS PWL(0 0 2n 10u)
+XBIAS NBIAS 0 bias
 * Cycle 0 starts at 2 ns, once the supplies are up. Reset is held for two cycles
 * because the mirror bias on its decoupling MIM is still rising through cycle 0,
 * and a first SAR decision taken there was wrong in every mismatch sample.
@@ -67,8 +69,8 @@ XBDT QDSELT DSELT VDD 0 bench_buffer
 XBDC QDSELC DSELC VDD 0 bench_buffer
 
 * SENSE CORE
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
-XCHAIN SE SE2 RSTB IREF VDD 0 delay_chain
+XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
+XCHAIN SE SE2 RSTB NBIAS VDD 0 delay_chain
 
 * COLUMN LOADS
 XIO BL BLB CSL 0 0 DOUT PRE VDD 0 col_io

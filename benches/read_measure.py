@@ -8,11 +8,12 @@ import numpy as np
 
 PERIOD = 20e-9
 SE_TIME = 8e-9           # SE rises, signal taken here
-PRE_FALL = 3e-9          # PRE and EQ fall, precharge drop taken here
+PRE_FALL = 3e-9          # the next precharge ends
+MACRO_COLUMNS = 16       # columns that share one bias block
 READS = 32
 
 # METERED SOURCES
-# Power columns and the block each one feeds; logic and bias are reported beside the read energy.
+# Power columns and the block each one feeds. The bias block serves a macro, so a read counts a sixteenth of it.
 BLOCKS = {
     "p_wl": "wordline",
     "p_vpp": "wordline",
@@ -22,6 +23,7 @@ BLOCKS = {
     "p_blpt": "precharge",
     "p_blpc": "precharge",
     "p_ph": "phase",
+    "p_log": "select",
 }
 RAILS = {
     "p_wl": "vdd",
@@ -32,9 +34,10 @@ RAILS = {
     "p_blpt": "vblp",
     "p_blpc": "vblp",
     "p_ph": "vdd",
+    "p_log": "vdd",
 }
-BESIDE = ["p_log", "p_bias"]
-SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "rstb"]
+SHARED = ["p_bias"]
+SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "eq", "wl", "rstb"]
 
 
 class MeasureError(Exception):
@@ -50,7 +53,7 @@ def load(path):
         raise MeasureError(f"{path} is empty")
 
     names = lines[0].split()
-    wanted = ["time"] + SIGNALS + list(BLOCKS) + BESIDE
+    wanted = ["time"] + SIGNALS + list(BLOCKS) + SHARED
     missing = [name for name in wanted if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks {' '.join(missing)}")
@@ -83,6 +86,25 @@ def integrate(wave, name, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
+def crossing(wave, name, level, start, stop, rising):
+    time = wave["time"]
+    values = wave[name] - level
+    for index in np.nonzero((time[:-1] >= start) & (time[1:] <= stop))[0]:
+        before, after = values[index], values[index + 1]
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            fraction = before / (before - after)
+            return float(time[index] + fraction * (time[index + 1] - time[index]))
+    edge = "rise" if rising else "fall"
+    raise MeasureError(f"no {edge} of {name} between {start * 1e9:.2f} ns and {stop * 1e9:.2f} ns")
+
+
+def worst_deviation(wave, name, level, start, stop):
+    time = wave["time"]
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([sample(wave, name, start)], wave[name][inside], [sample(wave, name, stop)]))
+    return float(np.max(np.abs(values - level)))
+
+
 def read_cycles(wave, vdd):
     stop = wave["time"][-1]
     cycles = []
@@ -109,11 +131,13 @@ def measure(wave, vdd, reads=READS):
         signals.append(toward * split)
     figures["worst_signal_mv"] = 1e3 * min(signals)
 
-    # PRECHARGE DROP AT THE FALL OF PRE AND EQ
+    # PRECHARGE DROP FROM THE FALL OF EQ TO THE RISE OF WL
     drops = []
     for start in cycles:
+        eq_fall = crossing(wave, "eq", vdd / 2, start, start + SE_TIME, rising=False)
+        wl_rise = crossing(wave, "wl", vdd / 2, eq_fall, start + SE_TIME, rising=True)
         for name in ("bl", "blb"):
-            drops.append(abs(sample(wave, name, start + PRE_FALL) - vdd / 2))
+            drops.append(worst_deviation(wave, name, vdd / 2, eq_fall, wl_rise))
     figures["precharge_drop_mv"] = 1e3 * max(drops)
 
     # RESTORE OVERLAPPING THE NEXT PRECHARGE
@@ -129,8 +153,9 @@ def measure(wave, vdd, reads=READS):
     # ENERGY OF THE LARGEST READ
     energies = []
     for start in cycles:
-        parts = {name: integrate(wave, name, start, start + PERIOD) for name in list(BLOCKS) + BESIDE}
-        energies.append((sum(parts[name] for name in BLOCKS), start, parts))
+        parts = {name: integrate(wave, name, start, start + PERIOD) for name in list(BLOCKS) + SHARED}
+        own = sum(parts[name] for name in BLOCKS)
+        energies.append((own + parts["p_bias"] / MACRO_COLUMNS, start, parts))
     total, start, parts = max(energies, key=lambda entry: entry[0])
     figures["energy_pj"] = 1e12 * total
     figures["energy_cycle_ns"] = 1e9 * start
@@ -140,8 +165,8 @@ def measure(wave, vdd, reads=READS):
     for rail in sorted(set(RAILS.values())):
         share = sum(parts[name] for name in RAILS if RAILS[name] == rail)
         figures[f"energy_{rail}_rail_fj"] = 1e15 * share
-    figures["energy_logic_fj"] = 1e15 * parts["p_log"]
-    figures["energy_bias_fj"] = 1e15 * parts["p_bias"]
+    figures["energy_bias_share_fj"] = 1e15 * parts["p_bias"] / MACRO_COLUMNS
+    figures["bias_static_ua"] = 1e6 * parts["p_bias"] / (vdd * PERIOD)
     figures["energy_mean_pj"] = 1e12 * float(np.mean([entry[0] for entry in energies]))
     return figures
 

@@ -1,12 +1,12 @@
-* sense core read transient with split precharge and the column's own bitline loads
+brasense sense core read in the read's own phase order, input from a cell's stored level
 
 .param sig=0.05
-.param t4=0 t3=0 t2=0 t1=0 t0=0
+.param side=0 vcell=0.9
+* Largest trim magnitude that calibration gave over the mismatch run (4 units), forced on either side.
+.param t3=0 t2=1 t1=0 t0=0
 .include $ROOT/spice/sense_core.spice
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/cell.spice
-.include $ROOT/spice/dummy_cell.spice
-.include $ROOT/spice/col_io.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/benches/bench_parts.spice
 
 * The trim chains have floating inner nodes, so every node is given a 1 T shunt to ground.
 .option rshunt=1e12
@@ -17,24 +17,36 @@ RCORE VCORES VDD 0.5
 VCHAIN VCHAINS 0 {vdd}
 RCHAIN VCHAINS VDDT 0.5
 VIO VDDIO 0 {vdd}
+VWL VDDWL 0 {vdd}
+VVPP VPP 0 {vpp}
+VPH VPH 0 {vdd}
 VREF VDDR 0 {vdd}
-IREF VDDR IREF 10u
+IREF VDDR NBIAS 10u
+XBIAS NBIAS 0 bias
+VBLP VBLPS 0 {vdd/2}
+RBLPT VBLPS VBLP_T 50
+RBLPC VBLPS VBLP_C 50
 
-* PRECHARGE RAILS
-VBT VBTS 0 {vdd/2+sig/2}
-RBT VBTS VBLP_T 500
-VBC VBCS 0 {vdd/2-sig/2}
-RBC VBCS VBLP_C 500
+* PHASES
+* Inverted sources and one inverter a phase, as in the read bench.
+VPREB PREB_SRC 0 PULSE(0 {vdd} 3n 100p 100p 14.9n 20n)
+VEQB EQB_SRC 0 PULSE(0 {vdd} 3.5n 100p 100p 14.4n 20n)
+VWLEB WLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 11.9n 20n)
+VDWLEB DWLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 17.9n 20n)
+VSEB SEB_SRC 0 PULSE({vdd} 0 8n 100p 100p 8.9n 20n)
+RPREB PREB_SRC PREB 200
+REQB EQB_SRC EQB 200
+RWLEB WLEB_SRC WLEB 200
+RDWLEB DWLEB_SRC DWLEB 200
+RSEB SEB_SRC SEB 200
+XIPRE PREB PRE VPH 0 bench_inv
+XIEQ EQB EQ VPH 0 bench_inv
+XIWLE WLEB WLE VPH 0 bench_inv
+XIDWLE DWLEB DWLE VPH 0 bench_inv
+XISE SEB SE VPH 0 bench_inv
 
-* CONTROLS
-VPRE PRES 0 PULSE({vdd} 0 3n 100p 100p 14.9n 20n)
-RPRE PRES PRE 200
-* EQ closes for the first 3 ns of each precharge, as in a read, and opens 2 ns before PRE so the split rails set the input.
-VEQ EQS 0 PULSE(0 {vdd} 18n 100p 100p 2.9n 20n)
-REQ EQS EQ 200
-VSE SES 0 PULSE(0 {vdd} 8n 100p 100p 8.9n 20n)
-RSE SES SE 200
-VT4 T4S 0 {t4*vdd}
+* TRIM
+VT4 T4S 0 {side*vdd}
 RT4 T4S TRIM4 1k
 VT3 T3S 0 {t3*vdd}
 RT3 T3S TRIM3 1k
@@ -46,21 +58,23 @@ VT0 T0S 0 {t0*vdd}
 RT0 T0S TRIM0 1k
 
 * WORDLINES
-* The open cell and dummy stay on from the start, so their nodes follow the precharge and add a read's load.
-VWLON WLONS 0 {vpp}
-RWLON WLONS WLON 200
-RDWLON WLONS DWLON 200
-VWLOFF WLOFFS 0 0
-RWLOFF WLOFFS WLOFF 200
-VIOLOW IOLOWS 0 0
-RIOLOW IOLOWS IOLOW 200
+* The cell under test opens in the second cycle only, so it still holds its set level there.
+* The dummy opens in both, and the first cycle sets its node from the equalized bitline.
+VROW ROWS 0 PWL(0 0 21n 0 21.1n {vdd})
+RROW ROWS ROW 200
+VDSEL DSELS 0 {vdd}
+RDSEL DSELS DSEL 200
+XWROW ROW WLE WL VDDWL VPP 0 wl_driver
+XWDUM DSEL DWLE DWL VDDWL VPP 0 wl_driver
+RWLOFF WLOFF 0 200
+RIOLOW IOLOW 0 200
 
 * DEVICE UNDER TEST
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
-XCHAIN SE SE2 RSTB IREF VDDT 0 delay_chain
+XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
+XCHAIN SE SE2 RSTB NBIAS VDDT 0 delay_chain
 
 * BL LOAD
-XC0 BL WLON 0 cell
+XC0 BL WL 0 cell
 XC1 BL WLOFF 0 cell
 XC2 BL WLOFF 0 cell
 XC3 BL WLOFF 0 cell
@@ -70,6 +84,7 @@ XC6 BL WLOFF 0 cell
 XC7 BL WLOFF 0 cell
 XDT BL WLOFF 0 dummy_cell
 CWBL BL 0 10f
+CWWL WL 0 1f
 
 * BLB LOAD
 XC8 BLB WLOFF 0 cell
@@ -80,83 +95,171 @@ XC12 BLB WLOFF 0 cell
 XC13 BLB WLOFF 0 cell
 XC14 BLB WLOFF 0 cell
 XC15 BLB WLOFF 0 cell
-XDC BLB DWLON 0 dummy_cell
+XDC BLB DWL 0 dummy_cell
 CWBLB BLB 0 10f
+CWDWL DWL 0 1f
 
 * COLUMN IO
 XIO BL BLB IOLOW IOLOW IOLOW DOUT PRE VDDIO 0 col_io
 
+.ic v(xc0.sn)={vcell}
+
 .csparam vddc={vdd}
+.csparam sigc={sig}
 .control
 set num_threads=1
-save v(bl) v(blb) v(se) v(se2) v(rstb) v(iref) v(xcore.sn) vcore#branch vchain#branch
-tran 5p 40n
+save v(bl) v(blb) v(se) v(se2) v(rstb) v(eq) v(wl) v(nbias) v(xcore.sn) vcore#branch vchain#branch
 let half = vddc/2
 let v90 = 0.9*vddc
-let split = v(bl)-v(blb)
-let sn = v(xcore.sn)
-let pcore = -vddc*vcore#branch
-let pchain = -vddc*vchain#branch
+let probe_low = half - 0.4
+let probe_high = half + 0.4
 
-* The first cycle starts from the operating point and only sets up the second, which is measured.
+foreach trimside 0 1
+  alterparam side = $trimside
 
-* SENSE TIME
-meas tran tse when v(se)=half rise=2
-meas tran tsense trig v(se) val=half rise=2 targ split val=v90 rise=2
-let sense_time_ns = tsense*1e9
-echo "sense_time_ns = $&sense_time_ns"
+  * CELL LEVEL FOR THE STATED SPLIT
+  * The split at SE is linear in the stored level, so two short runs give the level for either data.
+  foreach probe low high
+    let vprobe = probe_$probe
+    alterparam vcell = $&vprobe
+    reset
+    tran 10p 28.6n
+    let tprobe = -1
+    let sprobe = -1
+    meas tran tprobe when v(se)=half rise=2
+    meas tran sprobe find v(bl) at=tprobe
+    meas tran sbprobe find v(blb) at=tprobe
+    if tprobe < 0
+      echo "no SE edge in the level probe"
+      quit 1
+    end
+    let probe_split = sprobe - sbprobe
+    set split_$probe = "$&probe_split"
+  end
+  * Each run makes a new plot, so results are carried over in variables.
+  let slope = ($split_high - $split_low)/(probe_high - probe_low)
+  if slope < 0.05
+    echo "the cell moves the bitline by less than 5 % of its level"
+    quit 1
+  end
+  set slope = "$&slope"
 
-* DROOP BEFORE RESTORE
-meas tran trst when v(rstb)=half fall=2
-meas tran blstart find v(bl) at=tse
-meas tran splitse find split at=tse
-let split_se_mv = splitse*1e3
-echo "split_se_mv = $&split_se_mv"
-meas tran blmin min v(bl) from=tse to=trst
-let droop_pct = (blstart-blmin)/half*100
-echo "droop_pct = $&droop_pct"
+  foreach data 1 0
+    if $data = 1
+      set polarity = 1
+    else
+      set polarity = -1
+    end
+    let vset = probe_low + ($polarity*sigc - $split_low)/$slope
+    set vset = "$&vset"
 
-* TAPS
-meas tran ttap1 when v(se2)=half rise=2
-meas tran splittap1 find split at=ttap1
-meas tran sntap1 find sn at=ttap1
-let split_tap1_mv = splittap1*1e3
-let sn_tap1_mv = sntap1*1e3
-let tap1_ns = (ttap1-tse)*1e9
-let tap2_ns = (trst-tse)*1e9
-echo "split_tap1_mv = $&split_tap1_mv"
-echo "sn_tap1_mv = $&sn_tap1_mv"
-echo "tap1_ns = $&tap1_ns"
-echo "tap2_ns = $&tap2_ns"
-meas tran blbtap2 find v(blb) at=trst
-let low_tap2_mv = blbtap2*1e3
-echo "low_tap2_mv = $&low_tap2_mv"
+    * Two more tries correct the level where the bitline's response bends (200 mV at SE).
+    repeat 3
+      alterparam vcell = $vset
+      reset
+      tran 10p 40n
+      let dsplit = $polarity*(v(bl) - v(blb))
+      let tse = -1
+      meas tran tse when v(se)=half rise=2
+      meas tran splitse find dsplit at=tse
+      if abs(splitse - sigc) < 0.03*sigc
+        break
+      end
+      let vset = $vset + $polarity*(sigc - splitse)/$slope
+      set vset = "$&vset"
+    end
+    if $data = 1
+      let high = v(bl)
+      let low = v(blb)
+    else
+      let high = v(blb)
+      let low = v(bl)
+    end
+    let sn = v(xcore.sn)
+    let pcore = -vddc*vcore#branch
+    let pchain = -vddc*vchain#branch
 
-* BIAS DIP
-let tdipend = ttap1+2e-9
-meas tran ibase find v(iref) at=ttap1
-meas tran imin min v(iref) from=ttap1 to=tdipend
-let bias_dip_mv = (ibase-imin)*1e3
-echo "bias_dip_mv = $&bias_dip_mv"
+    * The first cycle starts from the operating point and only sets up the second, which is measured.
+    foreach figure tsense trst highse highmin ttap1 splittap1 sntap1 lowtap2 lowpeak teqfall twl tsefall tse2off trstoff ecore echain
+      let $figure = -1
+    end
 
-* RESTORE RACE
-meas tran lowpeak max v(blb) from=trst to=36.9n
-let low_peak_mv = lowpeak*1e3
-echo "low_peak_mv = $&low_peak_mv"
+    * SPLIT AT SE
+    meas tran tse when v(se)=half rise=2
+    meas tran splitse find dsplit at=tse
+    let split_se_mv = splitse*1e3
+    echo "split_se_mv = $&split_se_mv"
+    let split_error_pct = 100*abs(splitse - sigc)/sigc
+    echo "split_error_pct = $&split_error_pct"
 
-* RELEASE
-meas tran tsefall when v(se)=half fall=2
-meas tran tse2off when v(se2)=half fall=2
-meas tran trstoff when v(rstb)=half rise=2
-let release_ps = (max(tse2off,trstoff)-tsefall)*1e12
-echo "release_ps = $&release_ps"
+    * SENSE TIME
+    meas tran tsense trig v(se) val=half rise=2 targ dsplit val=v90 td=20n rise=1
+    let sense_time_ns = tsense*1e9
+    echo "sense_time_ns = $&sense_time_ns"
 
-* ENERGY OVER THE SECOND CYCLE
-meas tran ecore integ pcore from=20n to=40n
-meas tran echain integ pchain from=20n to=40n
-let core_energy_fj = ecore*1e15
-let chain_energy_fj = echain*1e15
-echo "core_energy_fj = $&core_energy_fj"
-echo "chain_energy_fj = $&chain_energy_fj"
+    * DROOP BEFORE RESTORE
+    meas tran trst when v(rstb)=half fall=2
+    meas tran highse find high at=tse
+    meas tran highmin min high from=tse to=trst
+    let droop_pct = (highse - highmin)/half*100
+    echo "droop_pct = $&droop_pct"
+
+    * TAPS
+    meas tran ttap1 when v(se2)=half rise=2
+    meas tran splittap1 find dsplit at=ttap1
+    meas tran sntap1 find sn at=ttap1
+    let split_tap1_mv = splittap1*1e3
+    let sn_tap1_mv = sntap1*1e3
+    let tap1_ns = (ttap1 - tse)*1e9
+    let tap2_ns = (trst - tse)*1e9
+    echo "split_tap1_mv = $&split_tap1_mv"
+    echo "sn_tap1_mv = $&sn_tap1_mv"
+    echo "tap1_ns = $&tap1_ns"
+    echo "tap2_ns = $&tap2_ns"
+    meas tran lowtap2 find low at=trst
+    let low_tap2_mv = lowtap2*1e3
+    echo "low_tap2_mv = $&low_tap2_mv"
+
+    * RESTORE RACE
+    meas tran lowpeak max low from=trst to=36.9n
+    let low_peak_mv = lowpeak*1e3
+    echo "low_peak_mv = $&low_peak_mv"
+
+    * PRECHARGE KICK
+    * Worst of either bitline against VDD/2 from the fall of EQ to the rise of WL.
+    meas tran teqfall when v(eq)=half fall=2
+    meas tran twl when v(wl)=half rise=1
+    meas tran blmin min v(bl) from=teqfall to=twl
+    meas tran blmax max v(bl) from=teqfall to=twl
+    meas tran blbmin min v(blb) from=teqfall to=twl
+    meas tran blbmax max v(blb) from=teqfall to=twl
+    let kick_bl = max(abs(blmin - half), abs(blmax - half))
+    let kick_blb = max(abs(blbmin - half), abs(blbmax - half))
+    let precharge_drop_mv = max(kick_bl, kick_blb)*1e3
+    echo "precharge_drop_mv = $&precharge_drop_mv"
+
+    * RELEASE
+    meas tran tsefall when v(se)=half fall=2
+    meas tran tse2off when v(se2)=half fall=2
+    meas tran trstoff when v(rstb)=half rise=2
+    let release_ps = (max(tse2off, trstoff) - tsefall)*1e12
+    echo "release_ps = $&release_ps"
+
+    * ENERGY OVER THE SECOND CYCLE
+    meas tran ecore integ pcore from=20n to=40n
+    meas tran echain integ pchain from=20n to=40n
+    let core_energy_fj = ecore*1e15
+    let chain_energy_fj = echain*1e15
+    echo "core_energy_fj = $&core_energy_fj"
+    echo "chain_energy_fj = $&chain_energy_fj"
+
+    foreach figure tsense trst ttap1 teqfall twl tsefall tse2off trstoff
+      if $figure < 0
+        echo "measure $figure failed"
+        quit 1
+      end
+    end
+  end
+end
 .endc
 .end

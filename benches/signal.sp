@@ -1,13 +1,15 @@
 brasense cell signal with the trim at both full-scale ends
 
 .include $ROOT/spice/sense_core.spice
+.include $ROOT/spice/bias.spice
 
 .csparam vddc={vdd}
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vpp vpp 0 {vpp}
-Iref vdd iref 10u
+Iref vdd nbias 10u
+Xbias nbias 0 bias
 Vblp blp_src 0 {vdd/2}
 Rblp_t blp_src vblp_t 500
 Rblp_c blp_src vblp_c 500
@@ -44,8 +46,8 @@ Rsel sel_src sel 200
 Rlow low 0 200
 
 * SENSE CORE
-XCORE bl blb pre eq vblp_t vblp_c se se2 rstb iref trim4 magnitude magnitude magnitude magnitude vdd 0 sense_core
-XCHAIN se se2 rstb iref vdd 0 delay_chain
+XCORE bl blb pre eq vblp_t vblp_c se se2 rstb nbias trim4 magnitude magnitude magnitude magnitude vdd 0 sense_core
+XCHAIN se se2 rstb nbias vdd 0 delay_chain
 
 * CELL UNDER TEST AND REFERENCE
 Xcell bl wl 0 cell

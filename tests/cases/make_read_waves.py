@@ -5,7 +5,7 @@ import numpy as np
 VDD = 1.8
 PERIOD = 20e-9
 STEP = 0.2e-9
-NAMES = ["time", "bl", "blb", "read", "bl_high", "pre", "rstb",
+NAMES = ["time", "bl", "blb", "read", "bl_high", "pre", "eq", "wl", "rstb",
          "p_wl", "p_vpp", "p_sa", "p_tc", "p_io", "p_blpt", "p_blpc", "p_ph", "p_log", "p_bias"]
 
 
@@ -23,11 +23,19 @@ def cycles(spec):
         wave["bl"][inside] = VDD / 2 + cycle.get("drop", 0.0) + cycle["split"] / 2
         wave["blb"][inside] = VDD / 2 + cycle.get("drop", 0.0) - cycle["split"] / 2
         wave["pre"][inside & ((local < 3e-9) | (local >= 18e-9))] = VDD
+        wave["eq"][inside & ((local < 3.5e-9) | (local >= 18e-9))] = VDD
+        wave["wl"][inside & (local >= 4.4e-9) & (local < 16.4e-9)] = VDD * 3.3 / 1.8
+        kick = inside & (local >= 3.6e-9) & (local < 4.3e-9)
+        wave["bl"][kick] += cycle.get("kick", 0.0)
+        wave["blb"][kick] += cycle.get("kick", 0.0)
+        outside = inside & (((local >= 1e-9) & (local < 3.4e-9)) | ((local >= 4.6e-9) & (local < 7e-9)))
+        wave["bl"][outside] += cycle.get("kick_outside", 0.0)
         late = cycle.get("late_restore", 0.0)
         wave["rstb"][inside & (local >= 10e-9) & (local < 17e-9 + late)] = 0.0
         wave["p_sa"][inside] = cycle["p_sa"]
         wave["p_blpt"][inside] = cycle.get("p_blpt", 0.0)
         wave["p_log"][inside] = 1e-6
+        wave["p_bias"][inside] = 10e-6 * VDD
 
     # The last sample closes the last cycle.
     for name in NAMES[1:]:
@@ -62,6 +70,15 @@ def main():
              {"read": 1, "bl_high": 1, "split": 0.09, "p_sa": 10e-6, "p_blpt": -5e-6,
               "late_restore": 2e-9}]
     write("read_right_way.txt", cycles(right), "two reads the right way, a VBLP rail taking energy back")
+
+    # a drop after EQ falls and before WL rises, and larger moves outside that window
+    kicked = [dict(base[0]), dict(base[1], kick=-0.04, kick_outside=-0.2), dict(base[2], kick=-0.015), dict(base[3])]
+    write("read_kick.txt", cycles(kicked), "both bitlines 40 mV lower between EQ falling and WL rising, 200 mV on BL outside that window")
+
+    # no wordline rises in the read cycles
+    wave = cycles(base)
+    wave["wl"][:] = 0.0
+    write("read_no_wordline.txt", wave, "no wordline rises")
 
     # garbled: a field that is not a number
     wave = cycles(base)
