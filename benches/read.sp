@@ -42,7 +42,8 @@ RSEB SEB_SRC SEB 200
 RCSLB CSLB_SRC CSLB 200
 RWEPB WEPB_SRC WEPB 200
 XIPRE PREB PRE VPH 0 bench_inv
-XIEQ EQB EQ VPH 0 bench_inv
+* The node is not named EQ, which ngspice's expressions take as an operator.
+XIEQ EQB EQUALIZE VPH 0 bench_inv
 XIWLE WLEB WLE VPH 0 bench_inv_wide
 XIDWLE DWLEB DWLE VPH 0 bench_inv
 XISE SEB SE VPH 0 bench_inv
@@ -96,7 +97,7 @@ XBDIN QDIN DIN VLOG 0 bench_buffer
 XBWRITE QWRITE WRITEB VLOG 0 bench_inv
 
 * COLUMN
-XCOL VDDWL VPP VDDSA VDDTC VDDIO 0 VBLP_T VBLP_C NBIAS PRE EQ WLE DWLE SE CSL WE DIN DOUT
+XCOL VDDWL VPP VDDSA VDDTC VDDIO 0 VBLP_T VBLP_C NBIAS PRE EQUALIZE WLE DWLE SE CSL WE DIN DOUT
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + DSEL_T DSEL_C TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brasense_column
 * DOUT drives the next stage of a macro's data path.
@@ -105,7 +106,7 @@ XBDOUT DOUT DOUT_BUF VLOG 0 bench_buffer
 .control
 set num_threads=1
 save v(xcol.bl) v(xcol.blb) v(read) v(blhigh) v(caldone) v(seqdone) v(ran) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(pre) v(eq) v(xcol.rstb)
++ v(pre) v(equalize) v(xcol.rstb)
 + v(xcol.wl0) v(xcol.wl1) v(xcol.wl2) v(xcol.wl3) v(xcol.wl4) v(xcol.wl5) v(xcol.wl6) v(xcol.wl7) v(xcol.wl8) v(xcol.wl9) v(xcol.wl10) v(xcol.wl11) v(xcol.wl12) v(xcol.wl13) v(xcol.wl14) v(xcol.wl15)
 + v(vddwl) v(vpp) v(vddsa) v(vddtc) v(vddio) v(vblpt_src) v(vblpc_src) v(vph) v(vlog) v(vbias)
 + i(vddwl) i(vvpp) i(vddsa) i(vddtc) i(vddio) i(vblpt) i(vblpc) i(vph) i(vlog) i(vbias)
@@ -142,12 +143,12 @@ let blb = v(xcol.blb)
 let read = v(read)
 let bl_high = v(blhigh)
 let pre = v(pre)
-let eq = v(eq)
+let equalize = v(equalize)
 * One wordline at a time is open, so the sum shows when the selected one rises.
 let wl = v(xcol.wl0) + v(xcol.wl1) + v(xcol.wl2) + v(xcol.wl3) + v(xcol.wl4) + v(xcol.wl5) + v(xcol.wl6) + v(xcol.wl7) + v(xcol.wl8) + v(xcol.wl9) + v(xcol.wl10) + v(xcol.wl11) + v(xcol.wl12) + v(xcol.wl13) + v(xcol.wl14) + v(xcol.wl15)
 let rstb = v(xcol.rstb)
 set wr_singlescale
 set wr_vecnames
-wrdata read_wave.txt bl blb read bl_high pre eq wl rstb p_wl p_vpp p_sa p_tc p_io p_blpt p_blpc p_ph p_log p_bias
+wrdata read_wave.txt bl blb read bl_high pre equalize wl rstb p_wl p_vpp p_sa p_tc p_io p_blpt p_blpc p_ph p_log p_bias
 .endc
 .end

@@ -37,7 +37,7 @@ RAILS = {
     "p_log": "vdd",
 }
 SHARED = ["p_bias"]
-SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "eq", "wl", "rstb"]
+SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "equalize", "wl", "rstb"]
 
 
 class MeasureError(Exception):
@@ -134,7 +134,7 @@ def measure(wave, vdd, reads=READS):
     # PRECHARGE DROP FROM THE FALL OF EQ TO THE RISE OF WL
     drops = []
     for start in cycles:
-        eq_fall = crossing(wave, "eq", vdd / 2, start, start + SE_TIME, rising=False)
+        eq_fall = crossing(wave, "equalize", vdd / 2, start, start + SE_TIME, rising=False)
         wl_rise = crossing(wave, "wl", vdd / 2, eq_fall, start + SE_TIME, rising=True)
         for name in ("bl", "blb"):
             drops.append(worst_deviation(wave, name, vdd / 2, eq_fall, wl_rise))

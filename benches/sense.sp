@@ -1,11 +1,16 @@
 brasense sense core read in the read's own phase order, input from a cell's stored level
 
 .param sig=0.05
-.param side=0 vcell=0.9
+.param side=0 vcell=0.9 plate=0 onbl=1
 * Largest trim magnitude that calibration gave over the mismatch run (4 units), forced on either side.
 .param t3=0 t2=1 t1=0 t0=0
 .include $ROOT/spice/sense_core.spice
+.include $ROOT/spice/delay_chain.spice
 .include $ROOT/spice/bias.spice
+.include $ROOT/spice/cell.spice
+.include $ROOT/spice/dummy_cell.spice
+.include $ROOT/spice/wl_driver.spice
+.include $ROOT/spice/col_io.spice
 .include $ROOT/benches/bench_parts.spice
 
 * The trim chains have floating inner nodes, so every node is given a 1 T shunt to ground.
@@ -57,15 +62,33 @@ RT1 T1S TRIM1 1k
 VT0 T0S 0 {t0*vdd}
 RT0 T0S TRIM0 1k
 
+* OFFSET PLATES
+* A calibrated part carries the latch offset that its trim code cancels. Two 1 fF plates step in
+* opposite directions just after SE, which puts that offset on the latch's input without moving
+* the split at SE.
+VPLT PLTS 0 PWL(0 0 28.16n 0 28.2n {plate/2})
+VPLB PLBS 0 PWL(0 0 28.16n 0 28.2n {-plate/2})
+RPLT PLTS PLT 200
+RPLB PLBS PLB 200
+CPLT BL PLT 1f
+CPLB BLB PLB 1f
+
 * WORDLINES
 * The cell under test opens in the second cycle only, so it still holds its set level there.
-* The dummy opens in both, and the first cycle sets its node from the equalized bitline.
-VROW ROWS 0 PWL(0 0 21n 0 21.1n {vdd})
+* The dummy on the other bitline opens in both, and the first cycle sets its node from the equalized
+* bitline. The cell sits on BL, or on BLB for a 0 beyond what a level above 0 V can give.
+VROW ROWS 0 PWL(0 0 21n 0 21.1n {vdd*onbl})
 RROW ROWS ROW 200
-VDSEL DSELS 0 {vdd}
+VROWB ROWBS 0 PWL(0 0 21n 0 21.1n {vdd*(1-onbl)})
+RROWB ROWBS ROWB 200
+VDSEL DSELS 0 {vdd*onbl}
 RDSEL DSELS DSEL 200
+VDSELT DSELTS 0 {vdd*(1-onbl)}
+RDSELT DSELTS DSELT 200
 XWROW ROW WLE WL VDDWL VPP 0 wl_driver
+XWROWB ROWB WLE WLB VDDWL VPP 0 wl_driver
 XWDUM DSEL DWLE DWL VDDWL VPP 0 wl_driver
+XWDUMT DSELT DWLE DWLT VDDWL VPP 0 wl_driver
 RWLOFF WLOFF 0 200
 RIOLOW IOLOW 0 200
 
@@ -82,12 +105,12 @@ XC4 BL WLOFF 0 cell
 XC5 BL WLOFF 0 cell
 XC6 BL WLOFF 0 cell
 XC7 BL WLOFF 0 cell
-XDT BL WLOFF 0 dummy_cell
+XDT BL DWLT 0 dummy_cell
 CWBL BL 0 10f
 CWWL WL 0 1f
 
 * BLB LOAD
-XC8 BLB WLOFF 0 cell
+XC8 BLB WLB 0 cell
 XC9 BLB WLOFF 0 cell
 XC10 BLB WLOFF 0 cell
 XC11 BLB WLOFF 0 cell
@@ -97,52 +120,92 @@ XC14 BLB WLOFF 0 cell
 XC15 BLB WLOFF 0 cell
 XDC BLB DWL 0 dummy_cell
 CWBLB BLB 0 10f
+CWWLB WLB 0 1f
 CWDWL DWL 0 1f
+CWDWLT DWLT 0 1f
 
 * COLUMN IO
 XIO BL BLB IOLOW IOLOW IOLOW DOUT PRE VDDIO 0 col_io
 
-.ic v(xc0.sn)={vcell}
+.ic v(xc0.sn)={vcell} v(xc8.sn)={vcell}
 
 .csparam vddc={vdd}
 .csparam sigc={sig}
 .control
 set num_threads=1
-save v(bl) v(blb) v(se) v(se2) v(rstb) v(eq) v(wl) v(nbias) v(xcore.sn) vcore#branch vchain#branch
+save v(bl) v(blb) v(se) v(se2) v(rstb) v(eq) v(wl) v(wlb) v(nbias) v(xcore.sn) vcore#branch vchain#branch
 let half = vddc/2
 let v90 = 0.9*vddc
-let probe_low = half - 0.4
-let probe_high = half + 0.4
+let probe_low = half - 0.1
+let probe_high = half + 0.1
 
 foreach trimside 0 1
   alterparam side = $trimside
 
-  * CELL LEVEL FOR THE STATED SPLIT
-  * The split at SE is linear in the stored level, so two short runs give the level for either data.
+  * CELL LEVEL AND TRIM OFFSET
+  * Two short runs with the plates still give the split at SE against the stored level and the
+  * latch's early output against that split, both linear for small inputs. The output's zero is
+  * the offset of the trim code, and a third run finds the plate step that cancels it.
+  alterparam plate = 0
+  alterparam onbl = 1
   foreach probe low high
     let vprobe = probe_$probe
     alterparam vcell = $&vprobe
     reset
-    tran 10p 28.6n
+    tran 10p 28.5n
     let tprobe = -1
-    let sprobe = -1
     meas tran tprobe when v(se)=half rise=2
-    meas tran sprobe find v(bl) at=tprobe
-    meas tran sbprobe find v(blb) at=tprobe
     if tprobe < 0
       echo "no SE edge in the level probe"
       quit 1
     end
-    let probe_split = sprobe - sbprobe
+    let tout = tprobe + 0.3n
+    meas tran blse find v(bl) at=tprobe
+    meas tran blbse find v(blb) at=tprobe
+    meas tran blout find v(bl) at=tout
+    meas tran blbout find v(blb) at=tout
+    let probe_split = blse - blbse
+    let probe_out = blout - blbout
     set split_$probe = "$&probe_split"
+    set out_$probe = "$&probe_out"
   end
   * Each run makes a new plot, so results are carried over in variables.
   let slope = ($split_high - $split_low)/(probe_high - probe_low)
+  let gain = ($out_high - $out_low)/($split_high - $split_low)
   if slope < 0.05
     echo "the cell moves the bitline by less than 5 % of its level"
     quit 1
   end
+  if gain < 1
+    echo "the latch does not regenerate in the level probe"
+    quit 1
+  end
+  let trip = $split_low - $out_low/gain
+  let offset_cancelled_mv = -trip*1e3
+  echo "offset_cancelled_mv = $&offset_cancelled_mv"
   set slope = "$&slope"
+  set gain = "$&gain"
+  set trip = "$&trip"
+
+  let vbalance = probe_low + ($trip - $split_low)/$slope
+  alterparam vcell = $&vbalance
+  alterparam plate = 0.04
+  reset
+  tran 10p 28.5n
+  let tprobe = -1
+  meas tran tprobe when v(se)=half rise=2
+  let tout = tprobe + 0.3n
+  meas tran blse find v(bl) at=tprobe
+  meas tran blbse find v(blb) at=tprobe
+  meas tran blout find v(bl) at=tout
+  meas tran blbout find v(blb) at=tout
+  let plate_gain = ((blout - blbout)/$gain - (blse - blbse) + $trip)/0.04
+  if plate_gain < 0.005
+    echo "the offset plates do not reach the latch"
+    quit 1
+  end
+  let plate_step = $trip/plate_gain
+  alterparam plate = $&plate_step
 
   foreach data 1 0
     if $data = 1
@@ -151,6 +214,14 @@ foreach trimside 0 1
       set polarity = -1
     end
     let vset = probe_low + ($polarity*sigc - $split_low)/$slope
+    set direction = $polarity
+    alterparam onbl = 1
+    if vset < 0.05
+      * The same level above VDD/2 on a BLB cell, with the dummy on BL.
+      let vset = probe_low + (sigc - $split_low)/$slope
+      set direction = 1
+      alterparam onbl = 0
+    end
     set vset = "$&vset"
 
     * Two more tries correct the level where the bitline's response bends (200 mV at SE).
@@ -165,7 +236,7 @@ foreach trimside 0 1
       if abs(splitse - sigc) < 0.03*sigc
         break
       end
-      let vset = $vset + $polarity*(sigc - splitse)/$slope
+      let vset = $vset + $direction*(sigc - splitse)/$slope
       set vset = "$&vset"
     end
     if $data = 1
@@ -228,7 +299,8 @@ foreach trimside 0 1
     * PRECHARGE KICK
     * Worst of either bitline against VDD/2 from the fall of EQ to the rise of WL.
     meas tran teqfall when v(eq)=half fall=2
-    meas tran twl when v(wl)=half rise=1
+    let wlsum = v(wl) + v(wlb)
+    meas tran twl when wlsum=half rise=1
     meas tran blmin min v(bl) from=teqfall to=twl
     meas tran blmax max v(bl) from=teqfall to=twl
     meas tran blbmin min v(blb) from=teqfall to=twl

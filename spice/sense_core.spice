@@ -7,10 +7,4 @@ XRESTORE BL BLB SP RSTB VDD sa_restore
 XDRIVE SN NBIAS SE SE2 PRE VDD VSS sa_drive
 XTRIM BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PRE VDD VSS trim_array
 
-* WIRE ESTIMATES
-CWBL BL VSS 4f
-CWBLB BLB VSS 4f
-CWSN SN VSS 3f
-CWSP SP VSS 3f
-
 .ends sense_core
