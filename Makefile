@@ -4,7 +4,7 @@ CTRL := rtl/brasense_ctrl.sv
 LATCH := rtl/brasense_select_latch.sv
 VVP := build/rtl/brasense_ctrl.vvp build/rtl/read_top.vvp build/rtl/cal_top.vvp
 
-.PHONY: all rtl read sense cal test test-logic test-cosim test-python signoff
+.PHONY: all rtl layout read sense cal test test-logic test-cosim test-python signoff
 
 all: read
 
@@ -23,9 +23,18 @@ build/rtl/cal_top.vvp: tb/cal_top.sv $(CTRL) $(LATCH)
 	mkdir -p build/rtl
 	iverilog -g2012 -s cal_top -o $@ $^
 
+# LAYOUT
+layout: build/layout/sense_core.gds
+
+build/layout/sense_core.gds: layout/sense_core.tcl layout/trim_array.tcl layout/preq_drive.tcl layout/latch_restore.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sense_core.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
 # ONE BENCH AT ONE CORNER
-read sense cal: rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+read sense cal: rtl layout
+	bash benches/run_bench.sh $(CONFIG) $@ $(CORNER)
 
 # TESTS
 test: test-logic test-cosim test-python
@@ -49,5 +58,5 @@ test-cosim: rtl
 test-python:
 	python3 -m unittest discover -s tests -p "test_*.py" -v
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)

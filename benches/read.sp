@@ -41,9 +41,10 @@ RDWLEB DWLEB_SRC DWLEB 200
 RSEB SEB_SRC SEB 200
 RCSLB CSLB_SRC CSLB 200
 RWEPB WEPB_SRC WEPB 200
-XIPRE PREB PRE VPH 0 bench_inv
+* PRE and EQ drive the drawn core's long bus tracks, so their last stage is the wide inverter.
 * The node is not named EQ, which ngspice's expressions take as an operator.
-XIEQ EQB EQUALIZE VPH 0 bench_inv
+XIPRE PREB PRE VPH 0 bench_inv_wide
+XIEQ EQB EQUALIZE VPH 0 bench_inv_wide
 XIWLE WLEB WLE VPH 0 bench_inv_wide
 XIDWLE DWLEB DWLE VPH 0 bench_inv
 XISE SEB SE VPH 0 bench_inv

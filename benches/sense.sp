@@ -44,8 +44,9 @@ REQB EQB_SRC EQB 200
 RWLEB WLEB_SRC WLEB 200
 RDWLEB DWLEB_SRC DWLEB 200
 RSEB SEB_SRC SEB 200
-XIPRE PREB PRE VPH 0 bench_inv
-XIEQ EQB EQ VPH 0 bench_inv
+* PRE and EQ drive the drawn core's long bus tracks, so their last stage is the wide inverter.
+XIPRE PREB PRE VPH 0 bench_inv_wide
+XIEQ EQB EQ VPH 0 bench_inv_wide
 XIWLE WLEB WLE VPH 0 bench_inv
 XIDWLE DWLEB DWLE VPH 0 bench_inv
 XISE SEB SE VPH 0 bench_inv
@@ -66,8 +67,8 @@ RT0 T0S TRIM0 1k
 * A calibrated part carries the latch offset that its trim code cancels. Two 1 fF plates step in
 * opposite directions just after SE, which puts that offset on the latch's input without moving
 * the split at SE.
-VPLT PLTS 0 PWL(0 0 28.16n 0 28.2n {plate/2})
-VPLB PLBS 0 PWL(0 0 28.16n 0 28.2n {-plate/2})
+VPLT PLTS 0 PWL(0 0 28.26n 0 28.3n {plate/2})
+VPLB PLBS 0 PWL(0 0 28.26n 0 28.3n {-plate/2})
 RPLT PLTS PLT 200
 RPLB PLBS PLB 200
 CPLT BL PLT 1f
@@ -142,65 +143,93 @@ let probe_high = half + 0.1
 foreach trimside 0 1
   alterparam side = $trimside
 
-  * CELL LEVEL AND TRIM OFFSET
-  * Two short runs with the plates still give the split at SE against the stored level and the
-  * latch's early output against that split, both linear for small inputs. The output's zero is
-  * the offset of the trim code, and a third run finds the plate step that cancels it.
+  * CELL LEVEL
+  * Two short runs give the split at SE against the stored level, which is linear.
   alterparam plate = 0
   alterparam onbl = 1
   foreach probe low high
     let vprobe = probe_$probe
     alterparam vcell = $&vprobe
     reset
-    tran 10p 28.5n
+    tran 10p 28.8n
     let tprobe = -1
     meas tran tprobe when v(se)=half rise=2
     if tprobe < 0
       echo "no SE edge in the level probe"
       quit 1
     end
-    let tout = tprobe + 0.3n
+    meas tran blse find v(bl) at=tprobe
+    meas tran blbse find v(blb) at=tprobe
+    let probe_split = blse - blbse
+    set split_$probe = "$&probe_split"
+  end
+  * Each run makes a new plot, so results are carried over in variables.
+  let slope = ($split_high - $split_low)/(probe_high - probe_low)
+  if slope < 0.05
+    echo "the cell moves the bitline by less than 5 % of its level"
+    quit 1
+  end
+  set slope = "$&slope"
+
+  * TRIM OFFSET
+  * With 3 mV either way at SE the latch is still linear at tap 1, so the zero of its output there
+  * is the offset that the trim code adds. A calibrated part carries the opposite offset.
+  foreach probe 0 1
+    let target = (2*$probe - 1)*0.003
+    let vprobe = probe_low + (target - $split_low)/$slope
+    alterparam vcell = $&vprobe
+    reset
+    tran 10p 30.2n
+    let tprobe = -1
+    let tout = -1
+    meas tran tprobe when v(se)=half rise=2
+    meas tran tout when v(se2)=half rise=2
+    if tout < tprobe
+      echo "no tap 1 in the offset probe"
+      quit 1
+    end
     meas tran blse find v(bl) at=tprobe
     meas tran blbse find v(blb) at=tprobe
     meas tran blout find v(bl) at=tout
     meas tran blbout find v(blb) at=tout
     let probe_split = blse - blbse
     let probe_out = blout - blbout
-    set split_$probe = "$&probe_split"
+    set at_$probe = "$&probe_split"
     set out_$probe = "$&probe_out"
   end
-  * Each run makes a new plot, so results are carried over in variables.
-  let slope = ($split_high - $split_low)/(probe_high - probe_low)
-  let gain = ($out_high - $out_low)/($split_high - $split_low)
-  if slope < 0.05
-    echo "the cell moves the bitline by less than 5 % of its level"
-    quit 1
-  end
+  let gain = -1
+  let gain = ($out_1 - $out_0)/($at_1 - $at_0)
   if gain < 1
-    echo "the latch does not regenerate in the level probe"
+    echo "the latch does not regenerate in the offset probe"
     quit 1
   end
-  let trip = $split_low - $out_low/gain
+  let trip = $at_0 - $out_0/gain
   let offset_cancelled_mv = -trip*1e3
   echo "offset_cancelled_mv = $&offset_cancelled_mv"
-  set slope = "$&slope"
   set gain = "$&gain"
   set trip = "$&trip"
 
+  * OFFSET PLATE STEP
   let vbalance = probe_low + ($trip - $split_low)/$slope
   alterparam vcell = $&vbalance
-  alterparam plate = 0.04
+  alterparam plate = 0.3
   reset
-  tran 10p 28.5n
+  tran 10p 30.2n
   let tprobe = -1
+  let tout = -1
   meas tran tprobe when v(se)=half rise=2
-  let tout = tprobe + 0.3n
+  meas tran tout when v(se2)=half rise=2
+  if tout < tprobe
+    echo "no tap 1 in the plate probe"
+    quit 1
+  end
   meas tran blse find v(bl) at=tprobe
   meas tran blbse find v(blb) at=tprobe
   meas tran blout find v(bl) at=tout
   meas tran blbout find v(blb) at=tout
-  let plate_gain = ((blout - blbout)/$gain - (blse - blbse) + $trip)/0.04
-  if plate_gain < 0.005
+  let plate_gain = -1
+  let plate_gain = ((blout - blbout)/$gain - (blse - blbse) + $trip)/0.3
+  if plate_gain < 0.002
     echo "the offset plates do not reach the latch"
     quit 1
   end

@@ -207,7 +207,7 @@ proc draw_sa_restore {} {
     set poly_gap 0.32            ;# gate to poly contact, from the kit generator
     set bitline_x $latch_restore::bitline_x
     set pitch $bitline_x         ;# puts the inner pair centres under BL and BLB
-    set switch_width 1.0
+    set switch_width 2.0
 
     set previous [cellname list self]
     latch_restore::open_cell sa_restore

@@ -178,12 +178,25 @@ proc draw_preq {} {
         }
     }
 
+    # Second PRE kick pair below, in parallel with the first, so the pair reaches w=2.6 in all
+    set y_kick_low 4.0
+    foreach side {-1 1} name {XM12 XM13} {
+        device nfet_01v8_lvt $name [expr {$side * 2.0}] $y_kick_low {w 1 l 0.15}
+        via1 [expr {$side * 2.0 - 0.22}] $y_kick_low
+        via1 [expr {$side * 2.0 + 0.22}] $y_kick_low
+    }
+
     # PRED and EQD across both bitlines, on the lower poly contacts
     set x_pred [expr {$x_pre_inverter + 0.22}]
     set x_eqd [expr {$x_eq_inverter + 0.22}]
     set y_pred [expr {$y_kick_pre - 1.075}]
     set y_eqd [expr {$y_kick_eq - 0.485}]
     hline locali [expr {$x_pred - 0.085}] 2.085 $y_pred 0.17
+    set y_pred_low [expr {$y_kick_low - 0.775}]
+    hline metal1 $x_pred -2.75 4.3 0.23
+    mcon -2.75 4.3
+    vline locali -2.75 $y_pred_low 4.385 0.17
+    hline locali -2.835 2.085 $y_pred_low 0.17
     stack $x_pred $y_pred
     vline metal2 $x_pred 5.2 $y_pred 0.26
     hline locali [expr {$x_eqd - 0.085}] 2.085 $y_eqd 0.17

@@ -1,7 +1,7 @@
 .subckt sa_restore BL BLB SP RSTB VDD
 
 * RAIL SWITCH
-XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow, so SP rises with the high bitline and the low-side PMOS stays weak
+XM0 SP RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as wide as one side of the pair, so restore is not slowed by the SP rail
 
 * CROSS-COUPLED PAIR
 XM1 BL BLB SP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high bitline to 0.9 VDD in about 1.2 ns at ss

@@ -5,7 +5,7 @@ import numpy as np
 VDD = 1.8
 PERIOD = 20e-9
 STEP = 0.2e-9
-NAMES = ["time", "bl", "blb", "read", "bl_high", "pre", "eq", "wl", "rstb",
+NAMES = ["time", "bl", "blb", "read", "bl_high", "pre", "equalize", "wl", "rstb",
          "p_wl", "p_vpp", "p_sa", "p_tc", "p_io", "p_blpt", "p_blpc", "p_ph", "p_log", "p_bias"]
 
 
@@ -23,7 +23,7 @@ def cycles(spec):
         wave["bl"][inside] = VDD / 2 + cycle.get("drop", 0.0) + cycle["split"] / 2
         wave["blb"][inside] = VDD / 2 + cycle.get("drop", 0.0) - cycle["split"] / 2
         wave["pre"][inside & ((local < 3e-9) | (local >= 18e-9))] = VDD
-        wave["eq"][inside & ((local < 3.5e-9) | (local >= 18e-9))] = VDD
+        wave["equalize"][inside & ((local < 3.5e-9) | (local >= 18e-9))] = VDD
         wave["wl"][inside & (local >= 4.4e-9) & (local < 16.4e-9)] = VDD * 3.3 / 1.8
         kick = inside & (local >= 3.6e-9) & (local < 4.3e-9)
         wave["bl"][kick] += cycle.get("kick", 0.0)
