@@ -8,7 +8,7 @@ XN0 SEB SE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XP1 RAMP1 SE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the ramp at VDD while SE is low
 XS1 RAMP1 SE S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1b S1 SE2B D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stops the ramp at the tap, so its reset is short
-XM1 D1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.162 as=0.162 pd=1.7 ps=1.7 ; 0.14x, 1.4 uA
+XM1 D1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.162 as=0.162 pd=1.7 ps=1.7 ; 0.28x the bias diode, 2.8 uA
 XC1 VSS RAMP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate capacitor, follows the latch gates over the corners
 
 * TAP 1 DETECT
@@ -29,7 +29,7 @@ XN6 SE2 SE2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XP7 RAMP2 SE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS7 RAMP2 SE2 S7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS7b S7 RSTB D7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stops the ramp at the tap
-XM7 D7 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.62 l=1 ad=0.18 as=0.18 pd=1.82 ps=1.82 ; 0.155x, 1.55 uA
+XM7 D7 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.62 l=1 ad=0.18 as=0.18 pd=1.82 ps=1.82 ; 0.31x, 3.1 uA
 XC7 VSS RAMP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate capacitor
 
 * TAP 2 DETECT
