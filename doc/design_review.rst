@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and the first
 cut was read again with its measured figures. Each fault below was shown with a
 concrete case. The table keeps the case, how severe it is, the fix taken and the
 bench or run that covers it, with its state in the last sign-off run
-(``.ci/run`` on a clean clone, schematic). Rows that are still open
+(``.ci/run`` on a clean clone, the sense core extracted). Rows that are still open
 stand in ``signoff/pending``.
 
 .. list-table::
@@ -162,3 +162,56 @@ stand in ``signoff/pending``.
        inverter on the metered phase rail, and its energy is part of
        ``energy_pj`` (``energy_phase_fj``).
      - read bench ``energy_phase_fj`` (159 fJ at tt) inside ``energy_pj``; ``read_energy``: pending
+   * - 20
+     - The sense rows ran at a common mode that no read has: EQ opened 2 ns
+       before PRE fell and the input came from split precharge rails, so the
+       bitlines sat 16 mV under VDD/2 at SE against 53 mV to 72 mV in a read.
+       At the read's level the split at tap 1 and the low-side peak failed at
+       fs and ss.
+     - high
+     - The sense bench takes the read's phase order (PRE, EQ 0.5 ns later, WL
+       and DWL, SE) and a cell's stored level chosen so that the split at SE is
+       the stated signal, for both data (doc/notes/sense_bench.rst).
+     - sense rows on the new bench at every corner, ``split_se_mv`` within 3 %
+       of the stated signal; ``sense_time`` and ``droop``: met;
+       ``split_at_tap1`` and ``restore_low_peak``: pending with their attempts
+   * - 21
+     - ``precharge_settled`` was read at 3 ns, before the kick, while the
+       bitlines sat 74 mV to 107 mV under VDD/2 when WL rose.
+     - high
+     - The figure is the worst deviation of either bitline from VDD/2 between
+       EQ falling and WL rising (test case ``read_kick.txt``); PRE- and
+       EQ-phase cancellation pairs in preq (doc/notes/precharge_kick.rst).
+     - ``precharge_settled`` on the read bench: 8.4 mV on the schematic,
+       14.7 mV at tt extracted, pending with three attempts
+   * - 22
+     - Sense time and droop were judged at trim code zero without mismatch,
+       while calibrated parts run at codes up to 4 units, near 3.9 ns at ss.
+     - high
+     - The sense bench forces 4 units on either side and steps two bench
+       plates after SE by the offset that the code cancels.
+     - ``sense_time`` (3.60 ns at ss extracted, worst of four cases) and
+       ``droop``: met
+   * - 23
+     - The mirror diode and its decoupling sat in the column and drew 360 fJ a
+       cycle, and the select inputs were charged by unmetered buffers.
+     - medium
+     - A ``bias`` block shared by a macro's 16 columns; the read counts a
+       sixteenth of it and the select buffers' rail; ``bias_static_ua`` is
+       printed.
+     - read bench ``energy_bias_share_fj`` (22.5 fJ), ``energy_select_fj`` and
+       ``bias_static_ua`` (10 uA); ``read_energy``: pending
+   * - E2
+     - ``make`` ran the read at tt and ended in ``make: *** [read] Error 1``,
+       because ``signoff sim`` exits non-zero on the pending energy row.
+     - low
+     - ``benches/run_bench.sh`` runs the bench, prints each missed row as
+       pending or not, and exits 0 when every missed row is pending.
+     - ``make`` on a fresh clone
+   * - E3
+     - On the extracted core the bitline carries 29 fF of wiring (4 fF
+       estimated), and the sense time at ss came to 4.93 ns.
+     - high
+     - SP switch 2 um, mirror currents doubled at the bias diode, cell MIM
+       1.8 um (doc/notes/sense_core_layout.rst).
+     - ``sense_time`` in both configurations at ss extracted: met

@@ -5,9 +5,10 @@ Design
 ------
 
 The sense core is a cross-coupled NMOS latch on the bitlines, drawn from its common source SN by a two-level
-constant current. I1 (15 uA) starts with SE. The delay chain raises SE2 at tap 1, which adds I2 (60 uA), and
+constant current. I1 (30 uA) starts with SE. The delay chain raises SE2 at tap 1, which adds I2 (120 uA), and
 lowers RSTB at tap 2, which switches SP to VDD so the PMOS pair restores the high bitline. Both currents and the
-chain's ramp currents are mirrored from the NMOS diode on IREF, which the testbench feeds with 10 uA.
+chain's ramp currents are mirrored from NBIAS, the gate line of the 2 um diode in the ``bias`` block, which
+a macro's 16 columns share and the testbench feeds with 10 uA.
 
 SN is set during precharge by a small lvt diode to VSS, switched by PRE. With the bitlines at their precharge level
 the diode and the latch settle where they carry the same small current, so SN waits just above conduction and
@@ -27,13 +28,16 @@ trips. The ramp current stops at its tap, which keeps the reset short. SE2 is a 
 followed by an inverter, and RSTB is the NAND of SE and the tap 2 detector, so both release within two and one
 gate delays of SE falling.
 
-The SP switch is 1 um against a 2 um restore pair. SP then rises with the high bitline, and the PMOS on the low
-side never sees a full gate drive, so the low bitline does not rise after RSTB falls.
+The SP switch is 2 um, as wide as one side of the restore pair. A 1 um switch kept the low side's PMOS weak on the
+schematic, but on the extracted core it held the restore back by 0.6 ns at ss (see sense_core_layout.rst).
+
+The figures below are from the first cut's schematic bench, before the sense bench took the read's phase order.
+The current sense bench is described in sense_bench.rst and its figures are in the README.
 
 Ports
 -----
 
-The ports of sense_core and delay_chain are unchanged. Two blocks inside the core changed.
+The bias diode left the core for the ``bias`` block, so NBIAS replaces IREF.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +45,13 @@ The ports of sense_core and delay_chain are unchanged. Two blocks inside the cor
    * - block
      - ports
    * - sense_core
-     - BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+     - BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
    * - delay_chain
-     - SE SE2 RSTB IREF VDD VSS
+     - SE SE2 RSTB NBIAS VDD VSS
    * - sa_drive
-     - SN IREF SE SE2 PRE VDD VSS (PRE added for the SN diode)
+     - SN NBIAS SE SE2 PRE VDD VSS
    * - preq
-     - BL BLB SP PRE EQ VBLP_T VBLP_C VSS (SN removed, SN is no longer precharged to VBLP_T)
+     - BL BLB SP PRE EQ VBLP_T VBLP_C VDD VSS (VDD for the phase inverters of the kick cancellation)
    * - sa_latch
      - BL BLB SN VSS
    * - sa_restore
@@ -66,8 +70,8 @@ Device sizes
      - nfet_01v8_lvt, each side
      - 2 x 2 um / 0.5 um
    * - sa_drive
-     - diode, I1 leg, I2 leg (nfet_01v8)
-     - 4 um / 1 um; 4 + 2 um / 1 um; 6 x 4 um / 1 um
+     - I1 leg, I2 leg (nfet_01v8); the diode (2 um / 1 um) is in ``bias``
+     - 4 + 2 um / 1 um; 6 x 4 um / 1 um
    * - sa_drive
      - I1 and I2 switches
      - 1 um / 0.15 um each
@@ -79,13 +83,13 @@ Device sizes
      - 1 um / 1 um
    * - sa_restore
      - pfet_01v8 pair, SP switch
-     - 2 um / 0.15 um, 1 um / 0.15 um
+     - 2 um / 0.15 um, 2 um / 0.15 um
    * - preq
-     - nfet_01v8_lvt precharge and equalize, SP precharge
-     - 2 um / 0.15 um, 1 um / 0.15 um
+     - nfet_01v8_lvt precharge, equalize, SP precharge, PRE and EQ kick pairs
+     - 2 um, 0.84 um, 1 um, 2.6 um and 0.42 um, all / 0.15 um
    * - delay_chain
      - ramp slices (tap 1, tap 2)
-     - 0.56 um / 1 um (1.4 uA), 0.62 um / 1 um (1.55 uA)
+     - 0.56 um / 1 um (2.8 uA), 0.62 um / 1 um (3.1 uA)
    * - delay_chain
      - ramp capacitors (nfet_01v8 gate)
      - 0.42 um / 0.42 um, 0.42 um / 0.5 um

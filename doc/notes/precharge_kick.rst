@@ -1,0 +1,55 @@
+Precharge kick
+==============
+
+Failure
+-------
+
+In the read bench of the first cut both bitlines sat 74 mV to 107 mV under VDD/2
+when WL rose, while ``precharge_settled`` read under 4 mV because it was taken at
+3 ns, when PRE only starts to fall. The read's common mode at SE was therefore
+well under VDD/2, and the sense rows had been taken at a kinder one.
+
+Cause
+-----
+
+A probe of every node of the sense core at tt (schematic, sense deck, 50 ps
+before and 350 ps after PRE falls) showed two steps of about equal size.
+
+- PRE falling took 45 mV off both bitlines. Most of it came through the trim
+  array: the plate reset devices kick every floating bottom plate 34 mV to
+  80 mV negative, and the series chains carry that onto the bitlines. The
+  precharge channels and the SN switch made the rest.
+- EQ falling took another 38 mV, from the equalizer's channel and overlap.
+
+Fix
+---
+
+Each phase now has a cancellation pair: an lvt NMOS with source and drain on the
+bitline, gated by the inverted phase, which gives the charge back as the phase
+falls. The equalizer was cut to 0.84 um, since the precharge devices share its
+work, and its inverter has a strong pull-up so that EQD rises while the
+equalizer is still turning off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - worst deviation, EQ fall to WL rise
+   * - 1: EQ-phase pair only, 2.4 um
+     - sense deck, schematic, five corners
+     - 70 mV: the final level was within 5 mV, but the PRE step is still there when EQ falls
+   * - 2: PRE pair 1.6 um, EQ pair 0.42 um, equalizer 0.84 um
+     - sense deck, schematic, five corners
+     - 8.7 mV (fs)
+   * - 3: drawn core, second PRE pair (2.6 um in all), wide PRE and EQ drivers
+     - sense deck, ss, extracted; read bench, tt and fs, extracted
+     - 8.4 mV at ss, 14.7 mV at tt, 10.1 mV at fs
+
+The extracted core's PRE line (bus track, eight trim resets, the precharge
+devices) made PRE's fall slow enough that the PRE pair had not acted when EQ
+fell, which gave a 23 mV dip. The phase drivers for PRE and EQ in the benches are
+now the wide inverter, and the second pair sits in the free space under the
+first. The spread between corners (the cancellation overshoots at tt and falls
+short at ss) keeps the row open, so ``precharge_settled`` stands in
+``signoff/pending``.

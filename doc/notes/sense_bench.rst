@@ -1,0 +1,70 @@
+Sense bench
+===========
+
+Design
+------
+
+The sense bench runs the sense core, the delay chain, the bias block and the
+column's own loads (eight cells and a dummy on each bitline, the wire estimate
+and col_io) through two read cycles and measures the second. The phases come in
+the read's order from inverters on a metered rail: PRE falls at 3 ns, EQ 0.5 ns
+later, WL and the opposite dummy's wordline rise at 4 ns, SE at 8 ns.
+
+The input is a cell's stored level. The cell opens in the second cycle only and
+holds a level set at the start of the run, and the dummy opens in both cycles, so
+the reference is set through its own access device as in a read. Two short runs
+give the split at SE against the stored level, which is linear, and the level is
+then chosen so that the split at SE is the stated signal. Up to two more runs
+correct the level where the response bends. A 0 beyond what a level above 0 V
+can give is read from a BLB cell holding the mirrored level, with the dummy on
+BL. Every run prints ``split_se_mv`` and ``split_error_pct``.
+
+Trim and offset
+---------------
+
+The trim is forced to 4 units, the largest code that calibration gave over the
+mismatch run, on either side. A calibrated part carries the latch offset that its
+code cancels, so the bench puts that offset back. Two short runs with 3 mV either
+way at SE give the latch's output at tap 1, which is still linear, and its zero
+is the offset of the code (3.6 mV at ss, extracted). A third run finds how far a
+step of two 1 fF bench plates moves that zero, and the final runs step the plates
+just after SE by the amount that cancels it. ``offset_cancelled_mv`` is printed.
+
+Every combination of trim side and data (four) is a full run, and each prints
+every figure, so each row is judged on the worst of the four.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - sense_time_ns
+     - SE at VDD/2 to a split of 0.9 VDD toward the data
+   * - droop_pct
+     - fall of the high bitline from SE to RSTB, in percent of VDD/2
+   * - split_tap1_mv, sn_tap1_mv
+     - split and SN when SE2 rises
+   * - low_peak_mv
+     - highest level of the low bitline from RSTB falling to 36.9 ns
+   * - precharge_drop_mv
+     - worst deviation of either bitline from VDD/2 between EQ falling and WL rising
+   * - release_ps
+     - SE falling to the later of SE2 and RSTB released
+
+Failures met on the way
+-----------------------
+
+- ``let eq = v(eq)`` is rejected, because ngspice's expressions take ``eq`` as an
+  operator. The read bench names the node EQUALIZE.
+- Vectors made with ``let`` belong to the plot of the last run and vanish with
+  the next one, so results that cross runs are kept in ``set`` variables.
+- ``if $probe = minus`` compares nothing useful in ngspice's control language;
+  the probe loop runs over 0 and 1.
+- The offset plates first stepped at 28.16 ns, before SE crossed VDD/2 at ss on
+  the extracted core, so the split at SE already held the step and the plate
+  calibration failed. They now step at 28.26 ns.
+- Reading the latch's output 0.3 ns or 0.8 ns after SE gave a gain under one at
+  ss extracted, where SN is still settling, so the offset is now read at tap 1.

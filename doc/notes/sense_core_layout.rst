@@ -1,0 +1,129 @@
+Sense core layout
+=================
+
+Design
+------
+
+The sense core is one drawn cell, built by ``layout/sense_core.tcl`` (``make
+layout``) from the kit's device generators. Five block cells are stacked from the
+bottom: trim array, current drive, latch, restore, precharge and equalize. The
+memory array lies above the precharge block. BL and BLB run the whole height on
+metal2, 4 um apart and mirrored about the core's axis. Every other port leaves its
+block as a metal2 stub on the left edge and drops onto a vertical metal3 bus
+track, one track a port, left of the trim array. SN (drive to latch) and SP
+(restore to precharge) take a short metal3 jog beside their two blocks and do not
+run down the bus.
+
+- Latch: one row of w=2 um, l=0.5 um lvt fingers, dummy A B B A dummy, with the
+  inner pair under the bitlines and every dummy terminal on VSS.
+- Restore: the same row with two w=1 um PMOS fingers a side, dummies on VDD, and
+  the SP switch on the axis above it.
+- Drive: the mirror legs as w=1 um, l=1 um fingers in three rows of twelve, each
+  row D2 D2 D1 D2 D2 so that the I1 units sit on the axis, NBIAS along the rows,
+  dummy fingers at the row ends. The I1 and I2 switches share the SN diffusion.
+- Precharge and equalize: every bitline device mirrored about the axis, the
+  equalizer on it, and the two cancellation pairs on the bitline tracks.
+- Trim array: one MIM array of the 120 units with a ring of 50 dummy units
+  (both plates on VSS). The BL bank is the left half and the BLB bank its mirror.
+  Each bit's rows are placed symmetrically about the middle row, so every bit
+  shares the array's centre, and each bitline reaches its units from one metal4
+  spine. The switches and resets sit beside the rows of their own bit, which
+  keeps the switch node of bit 0 at 4.1 fF instead of the 7.1 fF that a strip
+  under the array gave.
+
+The cell is 104 um by 146 um (15 185 um2, ``sense_core.area_um2`` from signoff's
+LVS). ``signoff run signoff/sense_core.toml`` gives zero DRC errors in KLayout and
+Magic and an LVS match.
+
+.. image:: sense_core_layout.png
+
+Extracted loads
+---------------
+
+From ``signoff extract signoff/brasense.toml sense_core`` (capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring
+     - largest parts
+   * - BL, BLB
+     - 28.9 fF, 28.8 fF
+     - 8.0 fF to VSS, 4.2 fF BL to BLB, 10 fF of trim top-plate fringe
+   * - SN
+     - 6.2 fF
+     - 0.9 fF to each bitline
+   * - SP
+     - 7.3 fF
+     - 0.9 fF to each bitline
+
+The schematic had carried 4 fF a bitline and 3 fF on SN.
+
+Failure: the sense rows on the extracted core
+---------------------------------------------
+
+With the first extraction the sense bench at ss, 50 mV, gave a sense time of
+4.93 ns, a split at tap 1 of 92 mV and a low-bitline peak of 444 mV (schematic:
+3.75 ns, 139 mV, 282 mV). The bitline load grew by about a third, the restore
+rail was held back by its 1 um switch, and the ramps of the delay chain, which
+do not see the bitline wiring, fired at the schematic's times.
+
+Attempts, each on the extracted netlist at ss, sig = 50 mV, worst of the four
+trim-side and data cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sense time (ns)
+     - split at tap 1 (mV)
+     - low peak (mV)
+     - droop (%)
+   * - first cut, extracted
+     - 4.93
+     - 92
+     - 444
+     - 13.8
+   * - SP switch 2 um
+     - 4.31
+     - 99
+     - 433
+     - 13.3
+   * - SP switch 2 um, mirror currents 1.5x
+     - 3.86
+     - 99
+     - 459
+     - 13.4
+   * - and latch 8 um a side
+     - 4.05
+     - 98
+     - 382
+     - 16.4
+   * - and both taps later (ramp slices 0.42 um)
+     - 4.30
+     - 106
+     - 318
+     - 17.3
+   * - SP switch 2 um, mirror currents 2x (landed)
+     - 3.60
+     - 98
+     - 469
+     - 13.6
+   * - landed, tap 2 later by 0.16, 0.25, 0.30 ns
+     - 3.72, 3.78, 3.82
+     - 98
+     - 433, 412, 404
+     - 14.1 to 14.5
+
+The landed core doubles every mirror current at the bias diode (2 um instead of
+4 um), widens the SP switch to 2 um and keeps the taps, which meets the sense
+time with 10 % to spare. On the 90 fF extracted bitline the I1 phase runs the
+latch at a gm/Id near 9 per volt, so the split only doubles before tap 1, and the
+PMOS on the low side sees nearly full drive when SP rises while the low bitline
+is still near 0.45 V. A later tap 2 lowers the peak by about 200 mV a nanosecond,
+which the sense time cannot pay for. ``split_at_tap1`` and ``restore_low_peak``
+stand in ``signoff/pending`` with these attempts.
+
+The cell's MIM was raised from 1.64 um to 1.8 um a side in the same step, because
+the read bench at fs on the extracted core gave ``worst_signal_mv`` of 49.4 mV.
