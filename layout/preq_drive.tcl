@@ -133,19 +133,19 @@ proc draw_preq {} {
     pin BLB metal2 1.8 0 2.2 $height
 
     # Bitline devices, mirrored about x = 0
-    set y_kick_pre 8.9
-    set y_kick_eq 11.1
-    set y_equalize 12.6
+    set y_kick_pre 8.7
+    set y_kick_eq 10.9
+    set y_equalize 13.2
     set y_precharge 13.5
     set y_rail 14.0
     foreach side {-1 1} suffix {{10 6 1} {11 7 2}} {
         lassign $suffix pre_kick eq_kick precharge
         set x [expr {$side * 2.0}]
-        device nfet_01v8_lvt XM$pre_kick $x $y_kick_pre {w 1.6 l 0.15}
-        device nfet_01v8_lvt XM$eq_kick $x $y_kick_eq {w 0.42 l 0.15}
+        device nfet_01v8_lvt XM$pre_kick $x $y_kick_pre {w 1.6 l 0.15 topc 0}
+        device nfet_01v8_lvt XM$eq_kick $x $y_kick_eq {w 1 l 0.15 topc 0}
         device nfet_01v8_lvt XM$precharge [expr {$side * 2.22}] $y_precharge {w 2 l 0.15}
     }
-    device nfet_01v8_lvt XM3 0 $y_equalize {w 0.84 l 0.15}
+    device nfet_01v8_lvt XM3 0 $y_equalize {w 2 l 0.15 topc 0}
     device nfet_01v8_lvt XM5 -3.3 $y_rail {w 1 l 0.15}
 
     # Supplies
@@ -190,7 +190,7 @@ proc draw_preq {} {
     set x_pred [expr {$x_pre_inverter + 0.22}]
     set x_eqd [expr {$x_eq_inverter + 0.22}]
     set y_pred [expr {$y_kick_pre - 1.075}]
-    set y_eqd [expr {$y_kick_eq - 0.485}]
+    set y_eqd [expr {$y_kick_eq - 0.775}]
     hline locali [expr {$x_pred - 0.085}] 2.085 $y_pred 0.17
     set y_pred_low [expr {$y_kick_low - 0.775}]
     hline metal1 $x_pred -2.75 4.3 0.23
@@ -204,7 +204,7 @@ proc draw_preq {} {
     vline metal2 $x_eqd 5.0 $y_eqd 0.26
 
     # EQ from the left edge to the equalizer gate and its inverter
-    set y_eq [expr {$y_equalize - 0.695}]
+    set y_eq [expr {$y_equalize - 1.275}]
     hline metal1 [expr {$via_x - 0.145}] 2.6 $y_eq 0.23
     mcon 0 $y_eq
     set x_eq_input [expr {$x_eq_inverter - 0.6}]
