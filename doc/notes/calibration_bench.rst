@@ -66,7 +66,7 @@ Input split
 
 The search code (8 bits, 128 is zero) sets the step of two bench plates, one
 coupled to each bitline through 1 fF. The plates step in opposite directions
-by ``plate_lsb`` (9 mV) a code at 3.75 ns, after EQ has fallen and before the
+by ``plate_lsb`` (18 mV, about 0.36 mV of split a code on the extracted bitline) a code at 3.75 ns, after EQ has fallen and before the
 dummy wordlines rise, and return at 16.5 ns while the latch holds the
 bitlines. The two 1 fF capacitors add under 2% to a bitline.
 
