@@ -40,6 +40,20 @@ What is left needs a change of structure rather than of sizes: a predecoded
 wordline enable, so that WLE switches four gates rather than eighteen, and a
 wordline driver with fewer thick-oxide gates (see array.rst).
 
+Counted whole, with the sense core extracted
+--------------------------------------------
+
+The read energy now counts everything that switches in a read: the select
+buffers of the rows, dummy selects and data (``energy_select_fj``) and a
+sixteenth of the bias block, which a macro's 16 columns share
+(``energy_bias_share_fj``, 22.5 fJ at tt). The static bias current is printed as
+``bias_static_ua`` (10 uA). With the sense core extracted, the mirror currents
+doubled, the PRE and EQ pairs and the wide PRE and EQ drivers, the largest read
+at tt came to 1.19 pJ in the read bench run beside the first extraction: phase
+drivers 414 fJ, sense core 274 fJ, wordline drivers 198 fJ, delay chain 164 fJ,
+select inputs 79 fJ, column IO 40 fJ. The figures of the last sign-off run are
+in the README. Energy work comes after the rest of the specification is built.
+
 Two bench faults met on the way
 -------------------------------
 

@@ -118,7 +118,8 @@ trim-side and data cases:
 
 The landed core doubles every mirror current at the bias diode (2 um instead of
 4 um), widens the SP switch to 2 um and keeps the taps, which meets the sense
-time with 10 % to spare. On the 90 fF extracted bitline the I1 phase runs the
+time with 10 % to spare. The equalizer later went back from 0.84 um to 2 um
+(equalizer_width.rst), which gave 3.68 ns at ss extracted. On the 90 fF extracted bitline the I1 phase runs the
 latch at a gm/Id near 9 per volt, so the split only doubles before tap 1, and the
 PMOS on the low side sees nearly full drive when SP rises while the low bitline
 is still near 0.45 V. A later tap 2 lowers the peak by about 200 mV a nanosecond,

@@ -12,6 +12,7 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
                                           trim_array ---+            |                    ^
                                           (TRIM4..0)                 col_io (CSL, WE, DIN, DOUT)
                                                                      delay_chain: SE -> SE2 (I2), RSTB (restore)
+  IREF 10 uA -> bias (one a macro) -- NBIAS -> sa_drive, delay_chain
   brasense_ctrl (SystemVerilog): SAR trim at start-up, row and dummy decode, data polarity
   brasense_select_latch: holds rows, dummy selects, trim and data from the clock's falling edge
 ```
@@ -49,12 +50,12 @@ Rows not met yet, and parts not built yet, stand in `signoff/pending` with their
 The project needs `signoff`, the sign-off command, on the PATH, with ngspice 45 (with `d_cosim`), Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy and scipy. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
-make            # builds the co-simulation images and runs the read bench at typical
+make            # builds the co-simulation images and the layout, runs the read bench at typical
 make test       # the project's own tests (controller testbench, co-simulation smoke, missing .vvp, measurement scripts)
 .ci/run         # installs what it needs, runs make test, then signoff run on each configuration
 ```
 
-`make read`, `make sense` and `make cal` run one bench at `CORNER` (default tt) through `signoff sim`.
+`make read`, `make sense` and `make cal` run one bench at `CORNER` (default tt) through `signoff sim`, print each missed row as pending or not, and exit 0 when the bench ran and every row it missed stands in `signoff/pending`. `make layout` builds the sense core's GDS, which both configurations read. The project also needs Magic and the kit's Magic technology for the layout.
 
 ## Ports
 
@@ -64,7 +65,7 @@ make test       # the project's own tests (controller testbench, co-simulation s
 | VPP | supply | 3.0 V to 3.6 V | wordline high level |
 | VSS | supply | 0 V | ground |
 | VBLP_T, VBLP_C | supply | VDD/2 | precharge level of BL and BLB |
-| IREF | input | 10 uA into the pin | mirror reference of the current drive and the delay chain |
+| NBIAS | input | gate line of the `bias` block | mirror gate of the current drive and the delay chain; one `bias` block, fed with 10 uA, serves a macro's 16 columns |
 | PRE, EQ | input | VDD logic | precharge and equalize, high from 18 ns to 3 ns of the next cycle |
 | WLE | input | VDD logic | wordline enable, 4 ns to 16 ns |
 | DWLE | input | VDD logic | dummy wordline enable, 4 ns to 2 ns of the next cycle |
@@ -94,6 +95,14 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 
 The whole `.ci/run` took 6.8 minutes on 8 cores and 36 CPU minutes (the 51 cal runs make 19 of them), with three planted faults rerun in 112 s. The times per run are wall times of single-threaded ngspice runs in that run's folders.
 
+## Layout
+
+The sense core (precharge and equalize, latch, restore, current drive and trim array) is drawn by `layout/sense_core.tcl` from the kit's device generators, with one Tcl file a block pair, and built by `make layout` into `build/layout/sense_core.gds`. It is 104 um by 146 um. The latch and restore pairs are common-centroid rows with dummy fingers, the mirror legs are interdigitated, the two trim banks form one MIM array with a dummy ring, and BL and BLB run mirrored on metal2 through every block. `doc/notes/sense_core_layout.rst` describes it, with the extracted loads and the rework that the extraction forced. The picture is drawn from the GDS by `doc/figures/plot_layout.py` (run with `$PYTHON_EXE`, which has the klayout module).
+
+![sense core layout](doc/notes/sense_core_layout.png)
+
+The sense core is a leaf cell with its layout in both configurations, so every row simulates it extracted (capacitance only), and `signoff/sense_core.toml` adds its DRC (KLayout and Magic), LVS and the extracted sense time at ss. The array, the wordline drivers, the delay chain, column IO and the bias block stay schematic.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -103,5 +112,6 @@ The whole `.ci/run` took 6.8 minutes on 8 cores and 36 CPU minutes (the 51 cal r
 | `tb/` | controller testbench, bench tops for the read and calibration decks, co-simulation tests |
 | `benches/` | ngspice decks, bench parts and measurement scripts |
 | `tests/` | tests of the measurement scripts, their cases and the planted faults |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, controller, design notes |
+| `layout/` | Magic Tcl scripts of the sense core |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review, controller, design notes, the layout figure and its script |
