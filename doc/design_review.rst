@@ -182,16 +182,16 @@ stand in ``signoff/pending``.
      - The figure is the worst deviation of either bitline from VDD/2 between
        EQ falling and WL rising (test case ``read_kick.txt``); PRE- and
        EQ-phase cancellation pairs in preq (doc/notes/precharge_kick.rst).
-     - ``precharge_settled`` on the read bench: 8.4 mV on the schematic,
-       14.7 mV at tt extracted, pending with three attempts
+     - ``precharge_settled`` on the read bench: 8.7 mV on the schematic,
+       16.2 mV at ff extracted, pending with three attempts
    * - 22
      - Sense time and droop were judged at trim code zero without mismatch,
        while calibrated parts run at codes up to 4 units, near 3.9 ns at ss.
      - high
      - The sense bench forces 4 units on either side and steps two bench
        plates after SE by the offset that the code cancels.
-     - ``sense_time`` (3.60 ns at ss extracted, worst of four cases) and
-       ``droop``: met
+     - ``sense_time`` (3.68 ns at ss extracted, worst of four cases) and
+       ``droop`` (16.3 % at sf): met
    * - 23
      - The mirror diode and its decoupling sat in the column and drew 360 fJ a
        cycle, and the select inputs were charged by unmetered buffers.

@@ -43,8 +43,8 @@ equalizer is still turning off.
      - sense deck, schematic, five corners
      - 8.7 mV (fs)
    * - 3: drawn core, second PRE pair (2.6 um in all), wide PRE and EQ drivers
-     - sense deck, ss, extracted; read bench, tt and fs, extracted
-     - 8.4 mV at ss, 14.7 mV at tt, 10.1 mV at fs
+     - read bench, every corner, extracted (``.ci/run`` at 7e4f017, with the equalizer back at 2 um)
+     - 11.8 mV at tt, 12.3 mV at ss, 16.2 mV at ff, 11.8 mV at sf, 7.6 mV at fs
 
 The extracted core's PRE line (bus track, eight trim resets, the precharge
 devices) made PRE's fall slow enough that the PRE pair had not acted when EQ
