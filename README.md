@@ -19,31 +19,36 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
 
 ## Results
 
-Figures from the schematic (every block as transistors, the controller in Icarus through `d_cosim`), run by `signoff run signoff/brasense.toml`. Each names its bench and corner; the limits are the specification's.
+Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the last sign-off run, `.ci/run` on a clean clone at commit 7e4f017 (`signoff run` on both configurations). The schematic column is the same design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at the same commit. The limits are the specification's.
 
-| Row | Limit | Worst | Where | Bench | State |
-|---|---|---|---|---|---|
-| checkerboard (16 words written, read twice) | 32 of 32 | 32 | every corner | read | met |
-| checkerboard on the block schematics | 32 of 32 | 32 | tt | read_schematic | met |
-| cell signal at SE, toward the stored data | at least 50 mV | 103.7 mV | fs | read | met |
-| offset after calibration, 10 samples | within 10 mV | 4.04 mV | ss sample 9 | cal | met |
-| calibration cycles | at most 40 | 5 | every corner | cal | met |
-| offset before trim (sigma, stretch) | reported | 6.81 mV | tt | cal | reported |
-| sense time, 50 mV | at most 4 ns | 3.59 ns | ss | sense | met |
-| droop, 50 to 200 mV | at most 20 % | 16.6 % | sf, 50 mV | sense | met |
-| read energy, largest read | at most 0.4 pJ | 0.602 pJ | tt | read | pending |
-| split at tap 1, 50 mV | at least 150 mV | 160.9 mV | fs | sense | met |
-| low bitline peak after restore | at most 300 mV | 226 mV | fs, 50 mV | sense | met |
-| signal with the trim at either full-scale end | at least 50 mV | 65.0 mV | fs | signal | met |
-| stored "1" at slow NMOS, 0 C | at least 1500 mV | 1546 mV | fs | cell | met |
-| wordline energy, one pulse | at most 70 fJ | 98.8 fJ | tt | cell | pending |
-| logic bench failures, unknown outputs after reset | 0 | 0 | | logic | met |
+| Row | Limit | Schematic | Extracted | Where (extracted) | Bench | State |
+|---|---|---|---|---|---|---|
+| checkerboard (16 words written, read twice) | 32 of 32 | 32 | 32 | every corner | read | met |
+| checkerboard on the block schematics | 32 of 32 | 32 | | tt | read_schematic | met |
+| cell signal at SE, toward the stored data | at least 50 mV | 106.7 mV (fs) | 58.0 mV | fs | read | met |
+| offset after calibration, 10 samples | within 10 mV | 4.99 mV (fs sample 5) | -4.18 mV | ss sample 6 | cal | met |
+| calibration cycles | at most 40 | 5 | 5 | every corner | cal | met |
+| offset before trim (sigma, stretch) | reported | 6.09 to 6.47 mV | 6.09 to 6.64 mV | over the corners | cal | reported |
+| sense time, 50 mV | at most 4 ns | 2.58 ns | 3.68 ns | ss | sense | met |
+| sense time in the sense core's own configuration | at most 4 ns | | 3.68 ns | ss | sense | met |
+| droop, 50 to 200 mV | at most 20 % | 20.4 % (sf, 200 mV) | 16.3 % | sf, 50 mV | sense | met |
+| read energy, largest read | at most 0.4 pJ | 0.759 pJ | 1.19 pJ | tt | read | pending |
+| split at tap 1, 50 mV | at least 150 mV | 148.5 mV | 95.6 mV | ss | sense | pending |
+| low bitline peak after restore | at most 300 mV | 345 mV | 492 mV | fs, 50 mV | sense | pending |
+| bitlines within 10 mV of VDD/2, EQ falling to WL rising | at most 10 mV | 47.0 mV (ff) | 16.2 mV | ff | read | pending |
+| signal with the trim at either full-scale end | at least 50 mV | 69.7 mV (fs) | 50.2 mV | fs | signal | met |
+| write overturns a restored latch, both ways | 1 | 1 | 1 | every corner | write | met |
+| stored "1" at slow NMOS, 0 C | at least 1500 mV | 1557 mV | 1557 mV | fs | cell | met |
+| wordline energy, one pulse | at most 70 fJ | 98.8 fJ | 98.8 fJ | tt | cell | pending |
+| restore released before the next precharge | 0 ns | 0 ns | 0 ns | every corner | read | met |
+| logic bench failures, unknown outputs after reset | 0 | | 0 | | logic | met |
+| sense core DRC (KLayout, Magic), LVS | clean, match | | clean, match | | sense_core | met |
 
-The read energy at tt splits into wordline drivers 196 fJ (VPP 161 fJ of it), phase inverters 159 fJ, sense core 124 fJ, delay chain 74 fJ, column IO 46 fJ and precharge rails 3 fJ. The controller's output gates (58 fJ) and the 10 uA reference (360 fJ a cycle, shared in a macro) are printed beside it.
+The sense rows run at the read's own phase order, with the input set by a cell's stored level so that the split at SE is the stated signal (within 2.5 % in every extracted run), for both data and with the trim forced to 4 units on either side together with the offset that code cancels (`doc/notes/sense_bench.rst`). Each row takes the worst of those four cases. Extraction adds 29 fF of wiring to each bitline and costs about 1.1 ns of sense time at ss; the rework it forced is in `doc/notes/sense_core_layout.rst`. The kick cancellation and the mirror currents are sized for the extracted core, so on the schematic the precharge drop overshoots to 47 mV at ff and the droop at sf with 200 mV misses by 0.4 %; the rows judge only the extracted core.
 
-These figures come from `.ci/run` on a clean clone at commit 45474f7, on the schematics. The model rows and the controller's flow rows are not built yet.
+The read energy at tt splits into phase drivers 416 fJ, sense core 281 fJ, wordline drivers 197 fJ (VPP 162 fJ of it), delay chain 164 fJ, select inputs 78 fJ, column IO 40 fJ and a sixteenth of the shared bias block, 22.5 fJ. The bias block's static current is 10 uA (`bias_static_ua`), for a whole macro. The model rows and the controller's flow rows are not built yet.
 
-Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons and best figures.
+Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons, attempts and best figures. `signoff run signoff/brasense.toml` ends in SIGNOFF OPEN and `signoff run signoff/sense_core.toml` in SIGNOFF PASS.
 
 ## Use
 
@@ -84,16 +89,16 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 
 | Bench | What it runs | CPU per run |
 |---|---|---|
-| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 113 s |
-| read_schematic | the read deck on every block's schematic, through the run's header | 110 s |
-| cal | sense core with the real column loads, SAR calibration from a supply ramp, then trip-point searches with the trim found and at zero | 22 s |
-| sense | one read at a set input (50, 100, 200 mV), sense time, droop, taps, restore, core and chain energy | 7 s |
-| signal | a read of a "1" and a "0" with the trim at either full-scale end | 13 s |
-| write | a write that overturns a restored latch, both ways | 5 s |
+| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 211 s |
+| read_schematic | the read deck on every block's schematic, through the run's header | 177 s |
+| cal | sense core with the real column loads, SAR calibration from a supply ramp, then trip-point searches with the trim found and at zero | 38 s |
+| sense | reads at a set split at SE (50, 100, 200 mV), both data, trim at 4 units on either side; sense time, droop, taps, restore, precharge kick, core and chain energy | 108 s |
+| signal | a read of a "1" and a "0" with the trim at either full-scale end | 24 s |
+| write | a write that overturns a restored latch, both ways | 8 s |
 | cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 9 s |
 | logic | controller testbench in Icarus | under 1 s |
 
-The whole `.ci/run` took 6.8 minutes on 8 cores and 36 CPU minutes (the 51 cal runs make 19 of them), with three planted faults rerun in 112 s. The times per run are wall times of single-threaded ngspice runs in that run's folders.
+The whole `.ci/run` took 16.5 minutes on 8 cores, about 85 CPU minutes of runs (cal 33, sense 29, read 18), with four planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, an inverted SAR decision and a latch finger's source strap left off in the layout) rerun in three minutes. The times per run are median wall times of single-threaded ngspice runs in that run's folders.
 
 ## Layout
 
