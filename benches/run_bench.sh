@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Usage: benches/run_bench.sh CONFIG BENCH CORNER
-# Exits 0 when every row that the bench misses stands in signoff/pending.
 set -uo pipefail
 
 config="$1"

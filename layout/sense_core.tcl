@@ -1,7 +1,3 @@
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_core.tcl
-# Writes build/layout/sense_core.gds.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout trim_array.tcl]
 source [file join $root layout preq_drive.tcl]

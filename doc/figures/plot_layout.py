@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws doc/notes/sense_core_layout.png from build/layout/sense_core.gds; run with $PYTHON_EXE."""
 
 import os
 import sys
