@@ -31,7 +31,7 @@ run down the bus.
   keeps the switch node of bit 0 at 4.1 fF instead of the 7.1 fF that a strip
   under the array gave.
 
-The cell is 104 um by 146 um (15 185 um2, ``sense_core.area_um2`` from signoff's
+The cell is 104 um by 147 um (15 289 um2, ``sense_core.area_um2`` from signoff's
 LVS). ``signoff run signoff/sense_core.toml`` gives zero DRC errors in KLayout and
 Magic and an LVS match.
 

@@ -98,11 +98,11 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 | cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 9 s |
 | logic | controller testbench in Icarus | under 1 s |
 
-The whole `.ci/run` took 16.5 minutes on 8 cores, about 85 CPU minutes of runs (cal 33, sense 29, read 18), with four planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, an inverted SAR decision and a latch finger's source strap left off in the layout) rerun in three minutes. The times per run are median wall times of single-threaded ngspice runs in that run's folders.
+The whole `.ci/run` took 14.3 minutes on 8 cores at commit f94f634 (16.5 minutes at 7e4f017), about 85 CPU minutes of runs (cal 33, sense 29, read 18), with four planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, an inverted SAR decision and a latch finger's source strap left off in the layout) rerun in three minutes. The times per run are median wall times of single-threaded ngspice runs in that run's folders.
 
 ## Layout
 
-The sense core (precharge and equalize, latch, restore, current drive and trim array) is drawn by `layout/sense_core.tcl` from the kit's device generators, with one Tcl file a block pair, and built by `make layout` into `build/layout/sense_core.gds`. It is 104 um by 146 um. The latch and restore pairs are common-centroid rows with dummy fingers, the mirror legs are interdigitated, the two trim banks form one MIM array with a dummy ring, and BL and BLB run mirrored on metal2 through every block. `doc/notes/sense_core_layout.rst` describes it, with the extracted loads and the rework that the extraction forced. The picture is drawn from the GDS by `doc/figures/plot_layout.py` (run with `$PYTHON_EXE`, which has the klayout module).
+The sense core (precharge and equalize, latch, restore, current drive and trim array) is drawn by `layout/sense_core.tcl` from the kit's device generators, with one Tcl file a block pair, and built by `make layout` into `build/layout/sense_core.gds`. It is 104 um by 147 um (15 289 um2). The latch and restore pairs are common-centroid rows with dummy fingers, the mirror legs are interdigitated, the two trim banks form one MIM array with a dummy ring, and BL and BLB run mirrored on metal2 through every block. `doc/notes/sense_core_layout.rst` describes it, with the extracted loads and the rework that the extraction forced. The picture is drawn from the GDS by `doc/figures/plot_layout.py` (run with `$PYTHON_EXE`, which has the klayout module).
 
 ![sense core layout](doc/notes/sense_core_layout.png)
 
