@@ -280,7 +280,7 @@ foreach trimside 0 1
     let pchain = -vddc*vchain#branch
 
     * The first cycle starts from the operating point and only sets up the second, which is measured.
-    foreach figure tsense trst highse highmin ttap1 splittap1 sntap1 lowtap2 lowpeak teqfall twl tsefall tse2off trstoff ecore echain
+    foreach figure tsense trst highse highmin ttap1 splittap1 sntap1 lowtap2 lowpeak nbiasbase nbiasmin teqfall twl tsefall tse2off trstoff ecore echain
       let $figure = -1
     end
 
@@ -319,6 +319,13 @@ foreach trimside 0 1
     meas tran lowtap2 find low at=trst
     let low_tap2_mv = lowtap2*1e3
     echo "low_tap2_mv = $&low_tap2_mv"
+
+    * BIAS DIP
+    let tdipend = ttap1 + 2n
+    meas tran nbiasbase find v(nbias) at=ttap1
+    meas tran nbiasmin min v(nbias) from=ttap1 to=tdipend
+    let bias_dip_mv = (nbiasbase - nbiasmin)*1e3
+    echo "bias_dip_mv = $&bias_dip_mv"
 
     * RESTORE RACE
     meas tran lowpeak max low from=trst to=36.9n

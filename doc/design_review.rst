@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and the first
 cut was read again with its measured figures. Each fault below was shown with a
 concrete case. The table keeps the case, how severe it is, the fix taken and the
 bench or run that covers it, with its state in the last sign-off run
-(``.ci/run`` on a clean clone, the sense core extracted). Rows that are still open
+(``.ci/run`` on a clean clone at commit 7e4f017, the sense core extracted). Rows that are still open
 stand in ``signoff/pending``.
 
 .. list-table::
@@ -24,7 +24,7 @@ stand in ``signoff/pending``.
      - high
      - Worst cases taken from the kit's parameter shifts; the corners hold sf
        at 85 C and fs at 0 C.
-     - read and sense benches at sf (85 C) and fs (0 C); row ``stored_one_cold`` (cell bench at fs, 1546 mV): met
+     - read and sense benches at sf (85 C) and fs (0 C); row ``stored_one_cold`` (cell bench at fs, 1557 mV): met
    * - 2
      - A complementary trim with 2 um units hung 70 fF or more on each latch
        node, doubling the restore energy and costing up to 20 mV of signal
@@ -32,28 +32,28 @@ stand in ``signoff/pending``.
      - high
      - Sign-and-magnitude banks, only the connected units load one side; Cs
        sized with the trim at full scale.
-     - row ``signal_full_trim`` (signal bench, trim forced to both ends, ss, fs, ff, worst 65 mV at fs): met; read energy per rail at tt: pending
+     - row ``signal_full_trim`` (signal bench, trim forced to both ends, ss, fs, ff, worst 50.2 mV at fs): met; read energy per rail at tt: pending
    * - 3
      - The wordline's closing edge pulls about 0.3 fC out of every cell, and a
        dummy reset after its wordline closed missed that shift.
      - high
      - The dummy node is set to VDD/2 through its own access device while its
        wordline stays open into the precharge, so it carries the same kick.
-     - cell bench prints the stored levels and the dummy after the wordlines fall; ``cell_signal`` (read bench, every corner, worst 104 mV at fs): met
+     - cell bench prints the stored levels and the dummy after the wordlines fall; ``cell_signal`` (read bench, every corner, worst 58.0 mV at fs): met
    * - 4
      - A 4 um by 0.5 um latch pair on a 110 fF bitline made the I1 phase 2.3 ns
        to 2.9 ns and the sense time at ss 5.4 ns to 5.9 ns.
      - high
      - Larger lvt latch sized from the ss load; bitline near 70 fF with the
        sign-and-magnitude trim.
-     - row ``sense_time`` (sense bench at ss, 3.59 ns): met. The latch is 4 um, not 8 um, because a wider pair coupled SN's fall into the high bitline (doc/notes/sense_gate_coupling.rst)
+     - row ``sense_time`` (sense bench at ss, 3.68 ns): met. The latch is 4 um, not 8 um, because a wider pair coupled SN's fall into the high bitline (doc/notes/sense_gate_coupling.rst)
    * - 5
      - An inverter delay chain runs twice as fast at ff while SN follows C/I1,
        so tap 1 came at a 70 mV to 80 mV split.
      - high
      - Current-starved chain fed from the drive's mirror, so the taps follow
        C/I at every corner.
-     - rows ``split_at_tap1`` and ``droop`` (sense bench, every corner, 50, 100 and 200 mV): met
+     - rows ``split_at_tap1`` (95.6 mV at ss): pending, and ``droop`` (sense bench, every corner, 50, 100 and 200 mV, 16.3 % at sf): met
    * - 6
      - SE2 and RSTB released through the chain delay after SE fell, so restore
        and I2 fought the next precharge.
@@ -88,20 +88,20 @@ stand in ``signoff/pending``.
      - high
      - Contention-free shifters with minimum thick devices, restore budget
        set on a 70 fF bitline, energy printed per rail.
-     - rows ``read_energy`` and ``wordline_pulse_energy``: pending (0.60 pJ and 99 fJ at tt)
+     - rows ``read_energy`` and ``wordline_pulse_energy``: pending (1.19 pJ and 99 fJ at tt)
    * - 11
      - SN started at VBLP and spent the whole I1 phase falling, so the split
        at tap 1 equalled the input and I2 did the sensing (4.63 ns at ss).
      - high
      - SN held near the latch's conduction point until SE rises; tap 1 where
        the split reaches about 150 mV at ss.
-     - rows ``split_at_tap1`` (at least 150 mV at every corner) and ``sense_time``: met; planted fault ``i1_switch_on_tap1`` brings the dead time back and fails ``split_at_tap1``
+     - row ``sense_time``: met; ``split_at_tap1``: pending (95.6 mV at ss); the SN diode and the D1 charge sharing stay in the drawn drive
    * - 12
      - Tap 2 fired at a split near 200 mV and the low bitline climbed back to
        0.52 V to 0.69 V.
      - high
      - Tap 2 waits until the low bitline is under 0.3 V at every corner.
-     - row ``restore_low_peak`` (sense bench, every corner, at most 226 mV at fs): met
+     - row ``restore_low_peak`` (sense bench, every corner): pending, 492 mV at fs
    * - 13
      - The pulldown-only write path was weaker than the restore PMOS, so a
        write of 1 over a restored 0 failed (16 of 32 reads at tt).
@@ -115,7 +115,7 @@ stand in ``signoff/pending``.
      - medium
      - Ramp capacitance that tracks the latch's load, or tap 2 taken from the
        low bitline; both taps checked at sf, fs and ff.
-     - rows ``split_at_tap1`` and ``restore_low_peak`` at sf, fs and ff: met; the taps come late at sf (doc/notes/sense_tap_timing.rst)
+     - rows ``split_at_tap1`` and ``restore_low_peak`` at sf, fs and ff: pending on the extracted core (doc/notes/sense_core_layout.rst)
    * - 15
      - The first cut's read took 0.98 pJ, with a floor near 0.48 pJ before
        the phase inputs were metered.
@@ -123,7 +123,7 @@ stand in ``signoff/pending``.
      - Node-by-node budget; contention-free shifters, current-fed ramps,
        narrower switches, fewer gates on WLE; the read bench prints each
        block's share.
-     - row ``read_energy`` with per-block shares: pending, 0.60 pJ at tt
+     - row ``read_energy`` with per-block shares: pending, 1.19 pJ at tt
    * - 16
      - Calibration fired SE 1 ns after PRE fell with no wordline, a read
        5 ns after with both wordlines up, so each trim unit was worth more in
@@ -161,7 +161,7 @@ stand in ``signoff/pending``.
      - Every phase input (PRE, EQ, WLE, DWLE, SE, CSL, WE) is driven by an
        inverter on the metered phase rail, and its energy is part of
        ``energy_pj`` (``energy_phase_fj``).
-     - read bench ``energy_phase_fj`` (159 fJ at tt) inside ``energy_pj``; ``read_energy``: pending
+     - read bench ``energy_phase_fj`` (416 fJ at tt) inside ``energy_pj``; ``read_energy``: pending
    * - 20
      - The sense rows ran at a common mode that no read has: EQ opened 2 ns
        before PRE fell and the input came from split precharge rails, so the

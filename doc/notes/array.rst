@@ -1,7 +1,7 @@
 Array notes
 ===========
 
-Each bit is stored on a 1.64 um x 1.64 um MIM capacitor (about 6.4 fF) behind a minimum thick-oxide access device (``nfet_g5v0d10v5``, w = 0.42 um, l = 0.5 um). The dummy is an exact copy of the cell. Its wordline stays open into the precharge, so its node is set to VDD/2 from the equalized bitline through its own access device and then takes the same closing kick as a cell when DWL falls at 19.5 ns. There is no reset device.
+Each bit is stored on a 1.8 um x 1.8 um MIM capacitor (about 8.8 fF; 1.64 um in the runs below, raised once the sense core was extracted) behind a minimum thick-oxide access device (``nfet_g5v0d10v5``, w = 0.42 um, l = 0.5 um). The dummy is an exact copy of the cell. Its wordline stays open into the precharge, so its node is set to VDD/2 from the equalized bitline through its own access device and then takes the same closing kick as a cell when DWL falls at 19.5 ns. There is no reset device.
 
 A dummy is therefore set only in the window from 18 ns to 19.5 ns while its own DWL is open. DSEL changes at 17 ns, so the dummy for the next read is selected before the precharge and is set in that window, and the dummy that is deselected at 17 ns closes on a restored rail level. That dummy is set again in the cycle before its next use, so the controller must never open a dummy for a read unless it was also selected at the previous 17 ns edge.
 

@@ -12,8 +12,10 @@ well under VDD/2, and the sense rows had been taken at a kinder one.
 Cause
 -----
 
-A probe of every node of the sense core at tt (schematic, sense deck, 50 ps
-before and 350 ps after PRE falls) showed two steps of about equal size.
+A probe of every node of the sense core at tt (schematic, a copy of the sense deck's run
+folder from ``signoff sim signoff/brasense.toml sense --corner tt`` at commit 45c8559 with a
+new control block, 50 ps before and 350 ps after PRE falls) showed two steps of about
+equal size.
 
 - PRE falling took 45 mV off both bitlines. Most of it came through the trim
   array: the plate reset devices kick every floating bottom plate 34 mV to
@@ -37,10 +39,10 @@ equalizer is still turning off.
      - run
      - worst deviation, EQ fall to WL rise
    * - 1: EQ-phase pair only, 2.4 um
-     - sense deck, schematic, five corners
+     - the same copy with preq swapped, schematic, five corners
      - 70 mV: the final level was within 5 mV, but the PRE step is still there when EQ falls
    * - 2: PRE pair 1.6 um, EQ pair 0.42 um, equalizer 0.84 um
-     - sense deck, schematic, five corners
+     - the same copy with preq swapped, schematic, five corners (landed in 2ce9c56)
      - 8.7 mV (fs)
    * - 3: drawn core, second PRE pair (2.6 um in all), wide PRE and EQ drivers
      - read bench, every corner, extracted (``.ci/run`` at 7e4f017, with the equalizer back at 2 um)
@@ -48,7 +50,8 @@ equalizer is still turning off.
 
 The extracted core's PRE line (bus track, eight trim resets, the precharge
 devices) made PRE's fall slow enough that the PRE pair had not acted when EQ
-fell, which gave a 23 mV dip. The phase drivers for PRE and EQ in the benches are
+fell, which gave a 23 mV dip (copy of the extracted ss run folder of
+``signoff sim signoff/sense_core.toml sense`` at 3b12779). The phase drivers for PRE and EQ in the benches are
 now the wide inverter, and the second pair sits in the free space under the
 first. The spread between corners (the cancellation overshoots at tt and falls
 short at ss) keeps the row open, so ``precharge_settled`` stands in

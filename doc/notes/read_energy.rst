@@ -49,9 +49,9 @@ sixteenth of the bias block, which a macro's 16 columns share
 (``energy_bias_share_fj``, 22.5 fJ at tt). The static bias current is printed as
 ``bias_static_ua`` (10 uA). With the sense core extracted, the mirror currents
 doubled, the PRE and EQ pairs and the wide PRE and EQ drivers, the largest read
-at tt came to 1.19 pJ in the read bench run beside the first extraction: phase
-drivers 414 fJ, sense core 274 fJ, wordline drivers 198 fJ, delay chain 164 fJ,
-select inputs 79 fJ, column IO 40 fJ. The figures of the last sign-off run are
+at tt came to 1.19 pJ, extracted, in ``.ci/run`` at 7e4f017: phase drivers 416 fJ,
+sense core 281 fJ, wordline drivers 197 fJ, delay chain 164 fJ, select inputs
+78 fJ, column IO 40 fJ. The figures of the last sign-off run are
 in the README. Energy work comes after the rest of the specification is built.
 
 Two bench faults met on the way

@@ -26,7 +26,7 @@ The trim is forced to 4 units, the largest code that calibration gave over the
 mismatch run, on either side. A calibrated part carries the latch offset that its
 code cancels, so the bench puts that offset back. Two short runs with 3 mV either
 way at SE give the latch's output at tap 1, which is still linear, and its zero
-is the offset of the code (3.6 mV at ss, extracted). A third run finds how far a
+is the offset of the code (3.3 mV to 3.6 mV at ss, extracted, in ``.ci/run`` at 7e4f017). A third run finds how far a
 step of two 1 fF bench plates moves that zero, and the final runs step the plates
 just after SE by the amount that cancels it. ``offset_cancelled_mv`` is printed.
 

@@ -40,7 +40,7 @@ Magic and an LVS match.
 Extracted loads
 ---------------
 
-From ``signoff extract signoff/brasense.toml sense_core`` (capacitance only):
+From ``signoff extract signoff/brasense.toml sense_core`` at 3b12779 (capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -63,14 +63,17 @@ The schematic had carried 4 fF a bitline and 3 fF on SN.
 Failure: the sense rows on the extracted core
 ---------------------------------------------
 
-With the first extraction the sense bench at ss, 50 mV, gave a sense time of
+With the first extraction (commit 3b12779) the sense bench at ss, 50 mV, gave a sense time of
 4.93 ns, a split at tap 1 of 92 mV and a low-bitline peak of 444 mV (schematic:
 3.75 ns, 139 mV, 282 mV). The bitline load grew by about a third, the restore
 rail was held back by its 1 um switch, and the ramps of the delay chain, which
 do not see the bitline wiring, fired at the schematic's times.
 
 Attempts, each on the extracted netlist at ss, sig = 50 mV, worst of the four
-trim-side and data cases:
+trim-side and data cases. The first row is the run of ``signoff sim
+signoff/sense_core.toml sense --corner ss`` at 3b12779. The next rows ran a copy of that
+run folder with the change applied to the extracted netlist or to the bench's bias
+current, and the landed rows are the same command at 9786517:
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +122,7 @@ trim-side and data cases:
 The landed core doubles every mirror current at the bias diode (2 um instead of
 4 um), widens the SP switch to 2 um and keeps the taps, which meets the sense
 time with 10 % to spare. The equalizer later went back from 0.84 um to 2 um
-(equalizer_width.rst), which gave 3.68 ns at ss extracted. On the 90 fF extracted bitline the I1 phase runs the
+(equalizer_width.rst), which gave 3.68 ns at ss extracted in ``.ci/run`` at 7e4f017. On the 90 fF extracted bitline the I1 phase runs the
 latch at a gm/Id near 9 per volt, so the split only doubles before tap 1, and the
 PMOS on the low side sees nearly full drive when SP rises while the low bitline
 is still near 0.45 V. A later tap 2 lowers the peak by about 200 mV a nanosecond,
@@ -127,4 +130,6 @@ which the sense time cannot pay for. ``split_at_tap1`` and ``restore_low_peak``
 stand in ``signoff/pending`` with these attempts.
 
 The cell's MIM was raised from 1.64 um to 1.8 um a side in the same step, because
-the read bench at fs on the extracted core gave ``worst_signal_mv`` of 49.4 mV.
+the read bench at fs on the extracted core gave ``worst_signal_mv`` of 49.4 mV
+(``signoff sim signoff/brasense.toml read --corner fs`` at 9786517); ``.ci/run`` at
+7e4f017 gave 58.0 mV.
