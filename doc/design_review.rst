@@ -67,7 +67,7 @@ stand in ``signoff/pending``.
      - medium
      - Mirror gates stay on the bias; each leg is switched by a wide short
        NMOS in series with its drain.
-     - sense bench prints ``bias_dip_mv`` (16.1 mV at ff, 50 mV, extracted, ``signoff sim signoff/brasense.toml sense --corner ff`` at the commit that added it back); ``cal_cycles`` and ``offset_after_cal`` from a supply ramp (cal bench, 10 samples at every corner): met
+     - sense bench prints ``bias_dip_mv`` (16.1 mV at ff, 50 mV, extracted, ``signoff sim signoff/brasense.toml sense --corner ff`` at cf19c55); ``cal_cycles`` and ``offset_after_cal`` from a supply ramp (cal bench, 10 samples at every corner): met
    * - 8
      - At VDD 1.98 V with VPP 3.0 V the access device stops the stored "1"
        near 1.69 V to 1.77 V and the signal falls to about 49 mV.
