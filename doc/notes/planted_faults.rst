@@ -14,7 +14,7 @@ not have gone from pass to fail.
 The first replacement, a tap 1 ramp slice drawn 10 um long in the delay chain,
 was aimed at ``sense_time``. On a patched copy the slice lost its mirror
 operation and tap 1 came earlier (0.51 ns instead of 0.90 ns at ss), so the sense
-time fell to 3.29 ns and the fault was not caught; ``.ci/run`` at 051b740 reported
+time fell to 3.29 ns and the fault was not caught. ``.ci/run`` at 051b740 reported
 it as such.
 
 Fix

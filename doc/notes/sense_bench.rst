@@ -61,7 +61,7 @@ Failures met on the way
   operator. The read bench names the node EQUALIZE.
 - Vectors made with ``let`` belong to the plot of the last run and vanish with
   the next one, so results that cross runs are kept in ``set`` variables.
-- ``if $probe = minus`` compares nothing useful in ngspice's control language;
+- ``if $probe = minus`` compares nothing useful in ngspice's control language, so
   the probe loop runs over 0 and 1.
 - The offset plates first stepped at 28.16 ns, before SE crossed VDD/2 at ss on
   the extracted core, so the split at SE already held the step and the plate
