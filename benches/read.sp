@@ -53,7 +53,7 @@ XICSL CSLB CSL VPH 0 bench_inv
 XIWE WEPB WRITEB WE VPH 0 bench_nor2
 
 * CONTROLLER CLOCK AND RESET
-VCLK CLK 0 PULSE(0 {vdd} 17n 100p 100p 5.9n 20n)
+VCLK CLK 0 PULSE(0 {vdd} 17n 100p 100p 4.9n 20n)
 VRSTN RSTN 0 PWL(0 0 60n 0 60.1n {vdd})
 
 * CONTROLLER AND SEQUENCER

@@ -59,9 +59,14 @@ Output timing
 rising clock edge, at 17 ns of the 20 ns cycle, while the dummy wordline of the
 current read stays open until 2 ns of the next cycle. They reach the column
 through ``rtl/brasense_select_latch.sv``, which takes them at the falling clock
-edge. That edge must come after DWLE falls and before WLE rises; both benches
-clock the controller high from 17 ns (17.5 ns in the cal bench) to about 3 ns
-of the next cycle. The latch resets to the calibration selects (both dummies,
+edge. That edge must come after DWLE falls and before WLE rises. The read bench
+clocks the controller high from 17 ns to 2 ns of the next cycle, which the flow's
+constraints also use (``flow/brasense_logic.sdc``): the latch's set flops need up
+to 1.8 ns from the falling edge to the column at the slow corner, so an edge at
+3 ns would leave too little time before WLE rises at 4 ns. The edge comes with
+DWLE's fall, and the latch's clock-to-output delay holds the old selects past it.
+The cal bench clocks from 19.5 ns, and its selects do not change during
+calibration. The latch resets to the calibration selects (both dummies,
 trim ``1_0000``, no row), and its own testbench
 (``tb/brasense_select_latch_tb.sv``) runs with the controller's in
 ``tb/run_logic.sh``.
