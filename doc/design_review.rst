@@ -215,3 +215,34 @@ stand in ``signoff/pending``.
      - SP switch 2 um, mirror currents doubled at the bias diode, cell MIM
        1.8 um (doc/notes/sense_core_layout.rst).
      - ``sense_time`` in both configurations at ss extracted: met
+   * - 24
+     - The trim's step is 0.52 mV at ff and 0.83 mV at ss (model bench; the
+       sense bench's 4 units cancel 2.2 mV to 2.7 mV at ff), so 15 units reach
+       8 mV to 10 mV at ff, against the 20 mV that the offset budget asks for
+       at the weakest corner. The cal bench's pre-trim sigma is 6.1 mV to
+       6.6 mV, not the 3.9 mV of the budget.
+     - medium
+     - None yet. ``offset_after_cal`` holds over the 10 samples at every
+       corner; the yield over many samples is a model record.
+     - ``make model-sweep`` (``doc/model_sweep.txt``); ``trim_range`` in
+       ``signoff/pending``
+   * - 25
+     - The select latch's set flops reach ``trim[4]`` and the dummy selects
+       1.4 ns to 1.8 ns after the falling clock edge at the slow corner, so a
+       falling edge at 3 ns misses WLE's rise at 4 ns (-0.49 ns of setup
+       slack).
+     - high
+     - The falling edge is at 2 ns in the read bench and in the flow's SDC;
+       the latch's clock-to-output delay holds the old selects past DWLE's
+       fall (doc/notes/controller_flow.rst).
+     - bench ``flow``: ``logic_setup_slack`` and ``logic_hold_slack``;
+       ``checkerboard`` on the read bench with the new clock
+   * - 26
+     - A model whose parameters come from a deck can hide a slip that moves
+       both the model and the transistors, so agreement alone catches
+       nothing.
+     - medium
+     - The model's own sense time at ss is held to the 4 ns of the sense time
+       row (``model_sense_time``), and a tap 1 ramp drawn 1.42 um long is
+       planted against it.
+     - ``model_sense_time`` and the planted fault ``tap1_ramp_long``

@@ -19,13 +19,13 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
 
 ## Results
 
-Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the last sign-off run, `.ci/run` on a clean clone at commit 7e4f017 (`signoff run` on both configurations). The schematic column is the same design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at the same commit. The limits are the specification's.
+Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the last sign-off run, `signoff run` on both configurations at commit bde4c1d. The model rows come from the same run, with the model's parameters taken from decks on the extracted core at each corner. The schematic column is the design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at commit 7e4f017. The limits are the specification's. The datasheet, `doc/datasheet.rst`, gives the figures by corner and the main curves.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Bench | State |
 |---|---|---|---|---|---|---|
 | checkerboard (16 words written, read twice) | 32 of 32 | 32 | 32 | every corner | read | met |
 | checkerboard on the block schematics | 32 of 32 | 32 | | tt | read_schematic | met |
-| cell signal at SE, toward the stored data | at least 50 mV | 106.7 mV (fs) | 58.0 mV | fs | read | met |
+| cell signal at SE, toward the stored data | at least 50 mV | 106.7 mV (fs) | 58.4 mV | fs | read | met |
 | offset after calibration, 10 samples | within 10 mV | 4.99 mV (fs sample 5) | -4.18 mV | ss sample 6 | cal | met |
 | calibration cycles | at most 40 | 5 | 5 | every corner | cal | met |
 | offset before trim (sigma, stretch) | reported | 6.09 to 6.47 mV | 6.09 to 6.64 mV | over the corners | cal | reported |
@@ -33,26 +33,32 @@ Every row is judged with the sense core extracted from its layout (capacitance o
 | sense time in the sense core's own configuration | at most 4 ns | | 3.68 ns | ss | sense | met |
 | droop, 50 to 200 mV | at most 20 % | 20.4 % (sf, 200 mV) | 16.3 % | sf, 50 mV | sense | met |
 | read energy, largest read | at most 0.4 pJ | 0.759 pJ | 1.19 pJ | tt | read | pending |
+| model's sense time against the transistors, 50 mV | within 20 % | | 9.1 % to 14.5 % | ff (14.5 %) | model | met |
+| model's own sense time, 50 mV | at most 4 ns | | 3.29 ns | ss | model | met |
+| read error rate at 30 mV (stretch, model) | at most 1e-6 | | 1.7e-215 | sf | model | met |
 | split at tap 1, 50 mV | at least 150 mV | 148.5 mV | 95.6 mV | ss | sense | pending |
 | low bitline peak after restore | at most 300 mV | 345 mV | 492 mV | fs, 50 mV | sense | pending |
-| bitlines within 10 mV of VDD/2, EQ falling to WL rising | at most 10 mV | 47.0 mV (ff) | 16.2 mV | ff | read | pending |
+| bitlines within 10 mV of VDD/2, EQ falling to WL rising | at most 10 mV | 47.0 mV (ff) | 16.4 mV | ff | read | pending |
 | signal with the trim at either full-scale end | at least 50 mV | 69.7 mV (fs) | 50.2 mV | fs | signal | met |
 | write overturns a restored latch, both ways | 1 | 1 | 1 | every corner | write | met |
 | stored "1" at slow NMOS, 0 C | at least 1500 mV | 1557 mV | 1557 mV | fs | cell | met |
 | wordline energy, one pulse | at most 70 fJ | 98.8 fJ | 98.8 fJ | tt | cell | pending |
 | restore released before the next precharge | 0 ns | 0 ns | 0 ns | every corner | read | met |
 | logic bench failures, unknown outputs after reset | 0 | | 0 | | logic | met |
+| controller flow: route violations, worst setup and hold slack with a 5 % derate | 0, at least 0 ns | | 0, 0.183 ns, 0.288 ns | slow (setup), fast (hold) | flow | met |
 | sense core DRC (KLayout, Magic), LVS | clean, match | | clean, match | | sense_core | met |
 
 The sense rows run at the read's own phase order, with the input set by a cell's stored level so that the split at SE is the stated signal (within 2.5 % in every extracted run), for both data and with the trim forced to 4 units on either side together with the offset that code cancels (`doc/notes/sense_bench.rst`). Each row takes the worst of those four cases. Extraction adds 29 fF of wiring to each bitline and costs about 1.1 ns of sense time at ss; the rework it forced is in `doc/notes/sense_core_layout.rst`. The kick cancellation and the mirror currents are sized for the extracted core, so on the schematic the precharge drop overshoots to 47 mV at ff and the droop at sf with 200 mV misses by 0.4 %; the rows judge only the extracted core.
 
-The read energy at tt splits into phase drivers 416 fJ, sense core 281 fJ, wordline drivers 197 fJ (VPP 162 fJ of it), delay chain 164 fJ, select inputs 78 fJ, column IO 40 fJ and a sixteenth of the shared bias block, 22.5 fJ. The bias block's static current is 10 uA (`bias_static_ua`), for a whole macro. The model rows and the controller's flow rows are not built yet.
+The read energy at tt splits into phase drivers 416 fJ, sense core 281 fJ, wordline drivers 197 fJ (VPP 162 fJ of it), delay chain 164 fJ, select inputs 78 fJ, column IO 40 fJ and a sixteenth of the shared bias block, 22.5 fJ. The bias block's static current is 10 uA (`bias_static_ua`), for a whole macro.
+
+The model (`model/`, `doc/notes/sense_model.rst`) solves the latch's node equations through the two current levels with an EKV law, and adds SN's charge sharing at each edge, the chain's taps, the restore and the bitline coupling. It reads 9 % to 15 % faster than the transistors at every corner. Its error rate at 30 mV combines the noise from `.noise` runs (an estimate, since ngspice's devices are silent in transient) with the residual offset after the trim; 1e-6 is reached at 3.5 mV to 4.6 mV of signal. The trim's step is 0.52 mV at ff and 0.83 mV at ss, so its 15 units reach 8 mV to 10 mV at ff, short of the 20 mV in the offset budget (`trim_range` in `signoff/pending`, `doc/model_sweep.txt`). The controller and its select latch go through the stock OpenROAD flow with no violation and positive slack at both corners (`doc/notes/controller_flow.rst`).
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons, attempts and best figures. `signoff run signoff/brasense.toml` ends in SIGNOFF OPEN and `signoff run signoff/sense_core.toml` in SIGNOFF PASS.
 
 ## Use
 
-The project needs `signoff`, the sign-off command, on the PATH, with ngspice 45 (with `d_cosim`), Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy and scipy. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command, on the PATH, with ngspice 45 (with `d_cosim`), Icarus Verilog, the SKY130 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, and Python 3 with numpy, scipy and matplotlib. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
 make            # builds the co-simulation images and the layout, runs the read bench at typical
@@ -60,7 +66,7 @@ make test       # the project's own tests (controller testbench, co-simulation s
 .ci/run         # installs what it needs, runs make test, then signoff run on each configuration
 ```
 
-`make read`, `make sense` and `make cal` run one bench at `CORNER` (default tt) through `signoff sim`, print each missed row as pending or not, and exit 0 when the bench ran and every row it missed stands in `signoff/pending`. `make layout` builds the sense core's GDS, which both configurations read. The project also needs Magic and the kit's Magic technology for the layout.
+`make read`, `make sense` and `make cal` run one bench at `CORNER` (default tt) through `signoff sim`, print each missed row as pending or not, and exit 0 when the bench ran and every row it missed stands in `signoff/pending`. `make model-sweep` runs the model bench at every corner and records the model's sweep over the signal and the trim's offset yield in `doc/model_sweep.txt`. `make flow` runs the controller's flow into `build/flow`, and `make datasheet-figures` redraws the datasheet's curves from the last sign-off run. `make layout` builds the sense core's GDS, which both configurations read. The project also needs Magic and the kit's Magic technology for the layout.
 
 ## Ports
 
@@ -96,6 +102,8 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 | signal | a read of a "1" and a "0" with the trim at either full-scale end | 24 s |
 | write | a write that overturns a restored latch, both ways | 8 s |
 | cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 9 s |
+| model | parameter decks on the extracted core, the model's sense time and error rate, and the sense deck at 50 mV for comparison | 185 s |
+| flow | the controller and select latch through the stock OpenROAD flow, slow and fast corners | 115 s |
 | logic | controller testbench in Icarus | under 1 s |
 
 The whole `.ci/run` took 14.3 minutes on 8 cores at commit f94f634 (16.5 minutes at 7e4f017), about 85 CPU minutes of runs (cal 33, sense 29, read 18), with four planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, an inverted SAR decision and a latch finger's source strap left off in the layout) rerun in three minutes. The times per run are median wall times of single-threaded ngspice runs in that run's folders.
@@ -113,10 +121,12 @@ The sense core is a leaf cell with its layout in both configurations, so every r
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits |
-| `rtl/` | the controller, its select latch and its `d_cosim` wrapper |
+| `rtl/` | the controller, its select latch, their top for the flow and the `d_cosim` wrapper |
+| `model/` | the sense model, its parameter extraction, error rate and sweep |
+| `flow/` | the controller's flow script, its configuration, constraints and report reader |
 | `tb/` | controller testbench, bench tops for the read and calibration decks, co-simulation tests |
 | `benches/` | ngspice decks, bench parts and measurement scripts |
 | `tests/` | tests of the measurement scripts, their cases and the planted faults |
 | `layout/` | Magic Tcl scripts of the sense core |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review, controller, design notes, the layout figure and its script |
+| `doc/` | datasheet, design review, controller, design notes, the figures and their scripts |
