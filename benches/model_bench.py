@@ -147,9 +147,9 @@ def main():
     # SENSE TIME AND DROOP
     model_times, model_droops = [], []
     for p, signal in trimmed_cases(base, SIGNAL):
-        run_ = sense.simulate(p, signal)
-        model_times.append(run_.sense_time)
-        model_droops.append(run_.droop_pct)
+        result = sense.simulate(p, signal)
+        model_times.append(result.sense_time)
+        model_droops.append(result.droop_pct)
     model_time = max(model_times) * 1e9
     model_droop = max(model_droops)
     transistor_time, transistor_droop = transistor_sense(work, netlist_text)

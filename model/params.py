@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 from model import ekv
 
@@ -111,8 +112,6 @@ def fit_restore(folder, vdd, temp_c):
 
 def fit_tail_knee(folder, name="leg_i1.txt"):
     """Saturated current and knee voltage of one leg, fitted as I tanh(V / knee)."""
-    from scipy.optimize import curve_fit
-
     level, current = read_sweep(Path(folder) / name)
     if current[-1] <= 0:
         raise ValueError(f"the leg in {name} carries no current at the top of its sweep")

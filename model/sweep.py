@@ -68,26 +68,6 @@ def sweep_corner(params, signals_mv=SIGNALS_MV):
     return rows
 
 
-def _plot(path, results):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (time_axis, droop_axis) = plt.subplots(1, 2, figsize=(10, 4))
-    for corner, rows in results.items():
-        decided = [(mv, run) for mv, run in rows if run is not None]
-        signals = [mv for mv, _ in decided]
-        time_axis.plot(signals, [run.sense_time * 1e9 for _, run in decided], marker="o", label=corner)
-        droop_axis.plot(signals, [run.droop_pct for _, run in decided], marker="o", label=corner)
-    time_axis.set_xlabel("signal at SE (mV)")
-    time_axis.set_ylabel("sense time (ns)")
-    droop_axis.set_xlabel("signal at SE (mV)")
-    droop_axis.set_ylabel("droop (% of VDD/2)")
-    time_axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sense time, droop and trim yield of the sense amplifier model.")
     source = parser.add_mutually_exclusive_group(required=True)
@@ -99,7 +79,6 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, default=CODES_PER_SIDE, help="trim codes a side")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--png", help="write sense time and droop curves here (needs matplotlib)")
     args = parser.parse_args(argv)
 
     try:
@@ -152,13 +131,6 @@ def main(argv=None):
         print(f"droop_max_pct = {value:.3f}  ({corner})")
     corner, value = worst({name: -fraction for name, fraction in yields.items()})
     print(f"offset_yield_min = {-value:.4f}  ({corner})")
-
-    if args.png:
-        try:
-            _plot(args.png, results)
-        except ImportError:
-            print("error: --png needs matplotlib, which is not installed", file=sys.stderr)
-            return 1
 
     if missing:
         print(f"error: no decision within the run for {', '.join(missing)}", file=sys.stderr)

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from plot_datasheet import CORNERS, ROOT, FigureError, figure_values
+
 OUT = ROOT / "doc" / "datasheet_tables.rst"
-CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 class TableError(Exception):
@@ -17,26 +15,13 @@ class TableError(Exception):
 
 # RUN FOLDER
 
-def log_figures(path):
-    """Every 'name = number' line of one log, as lists in printed order."""
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                raise TableError(f"{path}: {line.strip()!r} is not a number") from None
-    return found
-
-
 def logged(path, name, pick):
-    values = log_figures(path).get(name)
-    if not values:
-        raise TableError(f"{path}: no {name}")
-    return pick(values)
+    try:
+        return pick(figure_values(path, name))
+    except FigureError as error:
+        raise TableError(str(error)) from None
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
 
 
 def row_values(run):
@@ -66,7 +51,7 @@ def sense_log(name, pick=max):
 
 
 def model_log(name):
-    return lambda run, rows, corner: logged(run / "spec" / "model" / corner / "command.log", name, lambda v: v[-1])
+    return lambda run, rows, corner: logged(run / "spec" / "model" / corner / "command.log", name, lambda v: v[0])
 
 
 def largest_magnitude(values):
@@ -129,7 +114,7 @@ def characteristics(run, rows):
         if not any(cells):
             raise TableError(f"{label} ({view}) has no value at any corner")
         table.append([label, limit, view] + cells)
-    return list_table(["Parameter", "Limit", "View"] + CORNERS, table, [30, 14, 10] + [9] * 5)
+    return list_table(["Parameter", "Limit", "View", *CORNERS], table, [30, 14, 10] + [9] * 5)
 
 
 def typical(run, rows):

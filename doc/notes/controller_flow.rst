@@ -51,5 +51,6 @@ Result
 ------
 
 No route violation, worst setup slack 0.183 ns (slow) and worst hold slack
-0.288 ns (fast), from ``SIGNOFF_DIR=... bash flow/run_flow.sh`` at commit
-bde4c1d. The block holds 40 timing-repair buffers and 5 clock buffers.
+0.288 ns (fast), in the bench ``flow`` of the sign-off run at commit bde4c1d
+and again in ``.ci/run`` at 982420d. The block then held 40 timing-repair
+buffers and 5 clock buffers (``6_report.json`` of the run at bde4c1d).

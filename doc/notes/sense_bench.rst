@@ -68,3 +68,9 @@ Failures met on the way
   calibration failed. They now step at 28.26 ns.
 - Reading the latch's output 0.3 ns or 0.8 ns after SE gave a gain under one at
   ss extracted, where SN is still settling, so the offset is now read at tap 1.
+- The waveform files for the datasheet were first named
+  ``sense_wave_$trimside-$data.txt``, and ngspice read ``trimside-`` and
+  ``data.txt`` as variable names, so every run voided on the error. The files are
+  now ``sense_wave_$trimside$data``, with no extension.
+- The planted tap 1 fault put tap 1 after the end of the 30.2 ns offset probes at
+  ss, and the bench quit without a figure. The probes now run to 31.6 ns.

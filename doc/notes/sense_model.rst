@@ -51,8 +51,8 @@ extracted one wherever the configuration lists its layout.
    * - bitline noise
      - ``benches/model_column.sp``
      - ``.noise`` during precharge, integrated from 1 kHz to 1 THz, checked
-       against kT/C of both bitlines (``ktc_ratio``, 0.81 to 0.90, which the
-       bench requires to lie within 0.5 to 2)
+       against kT/C of both bitlines (``ktc_ratio``, 0.81 to 0.90 in the
+       sign-off run at bde4c1d; the bench requires 0.5 to 2)
    * - I1, I2
      - ``benches/model_blocks.sp``
      - the drawn core with both bitlines at VDD, so the legs stay saturated
@@ -109,9 +109,10 @@ Failures and fixes
   starting levels of 0.5 V and 0.75 V, where the sharing settles within the
   edge, with no leg current.
 - **Leg currents at a fixed SN.** I2 measured on the leg's schematic at
-  SN = 0.3 V came to 106 uA, against 135 uA once saturated, because the I2
+  SN = 0.3 V came to 106 uA at ss, against 135 uA once saturated, because the I2
   switch is narrow. The currents now come from the drawn core with SN high, and
-  each leg has its own knee (172 mV and 296 mV at ss).
+  each leg has its own knee (172 mV and 296 mV at ss, sign-off run at
+  bde4c1d).
 - **A late tap voided the transistor deck.** The planted fault with the tap 1
   ramp drawn 1.42 um long put tap 1 at about 2.2 ns, after the end of the sense
   bench's 30.2 ns offset probes, so the bench quit without a figure. The probes

@@ -95,18 +95,18 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 
 | Bench | What it runs | CPU per run |
 |---|---|---|
-| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 211 s |
-| read_schematic | the read deck on every block's schematic, through the run's header | 177 s |
+| read | supply ramp, calibration, 16 writes and 32 reads of the whole column with the controller and sequencer in Icarus; energy per rail and block | 182 s |
+| read_schematic | the read deck on every block's schematic, through the run's header | 139 s |
 | cal | sense core with the real column loads, SAR calibration from a supply ramp, then trip-point searches with the trim found and at zero | 38 s |
-| sense | reads at a set split at SE (50, 100, 200 mV), both data, trim at 4 units on either side; sense time, droop, taps, restore, precharge kick, core and chain energy | 108 s |
+| sense | reads at a set split at SE (50, 100, 200 mV), both data, trim at 4 units on either side; sense time, droop, taps, restore, precharge kick, core and chain energy | 115 s |
 | signal | a read of a "1" and a "0" with the trim at either full-scale end | 24 s |
 | write | a write that overturns a restored latch, both ways | 8 s |
 | cell | stored levels, dummy level, wordline pulse energy, power-up in four supply orders | 9 s |
 | model | parameter decks on the extracted core, the model's sense time and error rate, and the sense deck at 50 mV for comparison | 185 s |
-| flow | the controller and select latch through the stock OpenROAD flow, slow and fast corners | 115 s |
+| flow | the controller and select latch through the stock OpenROAD flow, slow and fast corners | 94 s |
 | logic | controller testbench in Icarus | under 1 s |
 
-The whole `.ci/run` on a clean clone at commit 982420d took 19.5 minutes on 8 cores and 109 CPU minutes (user time), over the 100 CPU minutes of the simulation budget (`ci_cpu` in `signoff/pending`). The runs took cal 33, sense 29, read 15 and model 15 CPU minutes, and the five planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, a tap 1 ramp capacitor drawn 1.42 um long, an inverted SAR decision and a latch finger's source strap left off in the layout) about 9. The times per run are wall times of single-threaded runs in that run's folders.
+The whole `.ci/run` on a clean clone at commit 982420d took 19.5 minutes on 8 cores and 109 CPU minutes (user time), over the 100 CPU minutes of the simulation budget (`ci_cpu` in `signoff/pending`). The runs took cal 33, sense 29, read 15 and model 15 CPU minutes, and the five planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, a tap 1 ramp capacitor drawn 1.42 um long, an inverted SAR decision and a latch finger's source strap left off in the layout) about 9. The times per run are mean wall times of the single-threaded runs in that run's folders.
 
 ## Layout
 
