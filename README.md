@@ -106,7 +106,7 @@ The cycle is 20 ns. The controller's ports are in `doc/controller.rst`.
 | flow | the controller and select latch through the stock OpenROAD flow, slow and fast corners | 94 s |
 | logic | controller testbench in Icarus | under 1 s |
 
-The whole `.ci/run` on a clean clone at commit 982420d took 19.5 minutes on 8 cores and 109 CPU minutes (user time), over the 100 CPU minutes of the simulation budget (`ci_cpu` in `signoff/pending`). The runs took cal 33, sense 29, read 15 and model 15 CPU minutes, and the five planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, a tap 1 ramp capacitor drawn 1.42 um long, an inverted SAR decision and a latch finger's source strap left off in the layout) about 9. The times per run are mean wall times of the single-threaded runs in that run's folders.
+The whole `.ci/run` on a clean clone at commit ce42994 took 18.5 minutes on 8 cores and 106 CPU minutes (user time), over the 100 CPU minutes of the simulation budget (`ci_cpu` in `signoff/pending`). At commit 982420d the runs took cal 33, sense 29, read 15 and model 15 CPU minutes, and the five planted faults (swapped write data, a tap 2 ramp capacitor drawn three times too long, a tap 1 ramp capacitor drawn 1.42 um long, an inverted SAR decision and a latch finger's source strap left off in the layout) about 9. The times per run are mean wall times of the single-threaded runs in that run's folders.
 
 ## Layout
 
