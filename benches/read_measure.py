@@ -37,7 +37,8 @@ RAILS = {
     "p_log": "vdd",
 }
 SHARED = ["p_bias"]
-SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "equalize", "wl", "rstb"]
+SIGNALS = ["bl", "blb", "read", "bl_high", "pre", "equalize", "wl", "rstb", "se", "se2", "csl"]
+WINDOWS = ["precharge", "wl_open", "i1", "i2_restore", "csl", "closing"]
 
 
 class MeasureError(Exception):
@@ -105,6 +106,37 @@ def worst_deviation(wave, name, level, start, stop):
     return float(np.max(np.abs(values - level)))
 
 
+def phase_windows(wave, vdd, start):
+    stop = start + PERIOD
+    level = vdd / 2
+    wl_rise = crossing(wave, "wl", level, start, stop, rising=True)
+    se_rise = crossing(wave, "se", level, wl_rise, stop, rising=True)
+    se2_rise = crossing(wave, "se2", level, se_rise, stop, rising=True)
+    csl_rise = crossing(wave, "csl", level, se2_rise, stop, rising=True)
+    csl_fall = crossing(wave, "csl", level, csl_rise, stop, rising=False)
+    pre_rise = crossing(wave, "pre", level, csl_fall, stop, rising=True)
+    return {
+        "precharge": [(start, wl_rise), (pre_rise, stop)],
+        "wl_open": [(wl_rise, se_rise)],
+        "i1": [(se_rise, se2_rise)],
+        "i2_restore": [(se2_rise, csl_rise)],
+        "csl": [(csl_rise, csl_fall)],
+        "closing": [(csl_fall, pre_rise)],
+    }
+
+
+def window_energies(wave, vdd, start):
+    windows = phase_windows(wave, vdd, start)
+    sources = {name: (block, 1.0) for name, block in BLOCKS.items()}
+    sources["p_bias"] = ("bias", 1.0 / MACRO_COLUMNS)
+    energies = {}
+    for window, spans in windows.items():
+        for name, (block, weight) in sources.items():
+            part = weight * sum(integrate(wave, name, begin, end) for begin, end in spans)
+            energies[block, window] = energies.get((block, window), 0.0) + part
+    return energies
+
+
 def read_cycles(wave, vdd):
     stop = wave["time"][-1]
     cycles = []
@@ -162,6 +194,15 @@ def measure(wave, vdd, reads=READS):
     for block in sorted(set(BLOCKS.values())):
         share = sum(parts[name] for name in BLOCKS if BLOCKS[name] == block)
         figures[f"energy_{block}_fj"] = 1e15 * share
+
+    # LARGEST READ BY PHASE WINDOW
+    windows = window_energies(wave, vdd, start)
+    for block in sorted(set(BLOCKS.values())) + ["bias"]:
+        for window in WINDOWS:
+            figures[f"window_{block}_{window}_fj"] = 1e15 * windows[block, window]
+    for window in WINDOWS:
+        figures[f"window_{window}_fj"] = 1e15 * sum(value for (_, name), value in windows.items() if name == window)
+
     for rail in sorted(set(RAILS.values())):
         share = sum(parts[name] for name in RAILS if RAILS[name] == rail)
         figures[f"energy_{rail}_rail_fj"] = 1e15 * share

@@ -68,6 +68,48 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures("read_right_way.txt")["restore_overlap_ns"], 1.0, delta=0.21)
 
 
+class PhaseWindows(unittest.TestCase):
+    # Select draws 1 uW and the bias share 1.125 uW, so their figures follow the window lengths in ns.
+    # The 3.3 V wordline crosses VDD/2 at 4.25 ns between its samples, and PRE rises at 17.9 ns.
+    LENGTHS = {"precharge": 6.35, "wl_open": 3.75, "i1": 2.0, "i2_restore": 2.0, "csl": 3.0, "closing": 2.9}
+
+    def check_larger_read(self, result):
+        for window, length in self.LENGTHS.items():
+            self.assertAlmostEqual(result[f"window_select_{window}_fj"], length, delta=0.02 * length)
+            self.assertAlmostEqual(result[f"window_bias_{window}_fj"], 1.125 * length, delta=0.02 * 1.125 * length)
+
+        # 1 uW of sense power from SE2 to CSL, 2 uW of phase power in precharge
+        self.assertAlmostEqual(result["window_sense_i2_restore_fj"], 2.0, delta=0.04)
+        self.assertAlmostEqual(result["window_phase_precharge_fj"], 12.7, delta=0.254)
+        for window in self.LENGTHS:
+            if window != "i2_restore":
+                self.assertAlmostEqual(result[f"window_sense_{window}_fj"], 0.0, delta=0.2)
+            if window != "precharge":
+                self.assertAlmostEqual(result[f"window_phase_{window}_fj"], 0.0, delta=0.2)
+
+    def test_known_power_in_each_window(self):
+        result = figures("read_windows.txt")
+        self.assertAlmostEqual(result["energy_cycle_ns"], 40.0, delta=0.01)
+        self.check_larger_read(result)
+
+    def test_windows_of_larger_read_other_order(self):
+        # the smaller read has SE2 at 9 ns and 0.2 uW of sense power
+        result = figures("read_windows_swapped.txt")
+        self.assertAlmostEqual(result["energy_cycle_ns"], 20.0, delta=0.01)
+        self.check_larger_read(result)
+
+    def test_windows_add_up_to_read_energy(self):
+        for name in ("read_two.txt", "read_two_swapped.txt", "read_right_way.txt", "read_kick.txt",
+                     "read_windows.txt", "read_windows_swapped.txt"):
+            result = figures(name)
+            totals = [result[f"window_{window}_fj"] for window in read_measure.WINDOWS]
+            self.assertAlmostEqual(sum(totals), 1e3 * result["energy_pj"], delta=1e-6 * abs(sum(totals)), msg=name)
+            blocks = sorted(set(read_measure.BLOCKS.values())) + ["bias"]
+            for window, total in zip(read_measure.WINDOWS, totals):
+                parts = sum(result[f"window_{block}_{window}_fj"] for block in blocks)
+                self.assertAlmostEqual(parts, total, delta=1e-9 + 1e-9 * abs(total), msg=f"{name} {window}")
+
+
 class BadInputs(unittest.TestCase):
 
     def test_missing_file_fails(self):
@@ -81,6 +123,20 @@ class BadInputs(unittest.TestCase):
     def test_missing_wordline_fails(self):
         with self.assertRaises(read_measure.MeasureError):
             figures("read_no_wordline.txt")
+
+    def test_missing_se2_column_fails(self):
+        with self.assertRaisesRegex(read_measure.MeasureError, "lacks se2"):
+            read_measure.load(os.path.join(CASES, "read_no_se2_column.txt"))
+
+    def test_missing_se2_edge_in_larger_read_fails(self):
+        with self.assertRaisesRegex(read_measure.MeasureError, "no rise of se2"):
+            figures("read_no_se2.txt")
+        run = subprocess.run(
+            [sys.executable, os.path.join(ROOT, "benches", "read_measure.py"),
+             "--wave", os.path.join(CASES, "read_no_se2.txt"), "--vdd", "1.8", "--reads", "2"],
+            capture_output=True, text=True)
+        self.assertEqual(run.returncode, 1)
+        self.assertEqual(run.stdout, "")
 
     def test_wrong_read_count_fails(self):
         with self.assertRaises(read_measure.MeasureError):
