@@ -35,6 +35,16 @@ Xdummy_driver sel dwle dwl vdddw vppdw 0 wl_driver
 Cwl wl 0 1f
 Cdwl dwl 0 1f
 
+* UNSELECTED DRIVER
+* SEL is held low, and WLE reaches the driver through a 0 V source that meters its load.
+Vwle_unsel wle wle_unsel 0
+Vdd_unsel vdd_unsel 0 {vdd}
+Vpp_unsel vpp_unsel 0 {vpp}
+Rsel_unsel sel_unsel 0 200
+Xunsel sel_unsel wle_unsel wl_unsel vdd_unsel vpp_unsel 0 wl_driver
+Xunsel_cell pu_half wl_unsel 0 cell
+Cwl_unsel wl_unsel 0 1f
+
 * POWER-UP
 * Spare drivers see VPP first, VDD first, both together and a 2 ns step of both, with SEL and WLE held low.
 Vpua_dd pua_dd 0 PWL(0 0 150n 0 250n {vdd})
@@ -62,7 +72,7 @@ Cpud pud_wl 0 1f
 
 .control
 set num_threads=1
-save v(wl) v(wle) v(xcell.sn) v(xdummy.sn) v(pua_wl) v(pub_wl) v(puc_wl) v(pud_wl) i(vddwl) i(vppwl) i(vdddw) i(vppdw)
+save v(wl) v(wle) v(xcell.sn) v(xdummy.sn) v(pua_wl) v(pub_wl) v(puc_wl) v(pud_wl) i(vddwl) i(vppwl) i(vdddw) i(vppdw) i(vwle_unsel)
 tran 10p 260n
 
 * STORED LEVELS
@@ -101,6 +111,24 @@ let wordline_pair_energy_fj = driver_energy_fj - 1e15*(qd_pp*$&vppc + qd_dd*$&vd
 if wl_top gt 0.9*vppc
   echo "driver_energy_fj = $&driver_energy_fj"
   echo "wordline_pair_energy_fj = $&wordline_pair_energy_fj"
+end
+
+* WLE LOAD
+* The charge is taken over the rising edge at 24 ns. Each result is preset to a failing value
+* first, because a failed measure leaves its vector as it was.
+let wle_start = $&vddc
+let wle_end = 0
+let q_wle = 0
+meas tran wle_start find v(wle) at=23.5n
+meas tran wle_end find v(wle) at=26n
+meas tran q_wle integ i(vwle_unsel) from=23.5n to=26n
+let wle_load_ff = 1e15*q_wle/$&vddc
+if wle_start lt 0.1*vddc
+  if wle_end gt 0.9*vddc
+    if q_wle gt 0
+      echo "wle_load_ff = $&wle_load_ff"
+    end
+  end
 end
 
 * POWER-UP

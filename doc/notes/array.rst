@@ -29,20 +29,55 @@ Cs is sized on the bitline with the trim at full scale. An AC run on a copy of t
 Wordline driver
 ---------------
 
-A minimum cross-coupled pair cannot be flipped by a minimum NMOS whose gate is at VDD, because the PMOS it fights has the whole of VPP on its gate. Each pullup of the pair (XM9 on X, XM11 on WL) therefore has a limiter in series (XM8 and XM10). A limiter's gate comes from the VDD side and is high while the pulldown on the same node can be on, so the limiter then sees only VPP - VDD of gate drive and the pulldown meets little fight. The WL limiter takes NB. The X limiter takes SEL, so it does not switch on every pulse. X still rises through it once WL has fallen, because the only fight left on WL is with the WL limiter. X is pulled low through a thick pass device from the NAND output, which keeps VPP off the thin drains. XM7 holds WL low from X while VDD is still off.
+WLE enters the driver only through the pass pair XM3 and XM4, which SEL opens. In the selected row the decoded phase ACT is therefore WLE itself, and in every other row XM5 holds ACT low, so a deselected driver loads WLE with two drain junctions and no gate. ACT drives a level shifter whose output X is the gate of the output inverter (XM9 and XM10), and the inverter swings WL from 0 to VPP.
+
+The shifter has no feedback from WL and no contention. XM8 pulls X down, and XM7 pulls it up from XRAIL, which the diode-connected XM6 holds about a threshold below VPP. While ACT is high, XM7 has VDD on its gate, and XRAIL settles where the currents of XM6 and XM7 match (2.66 V at tt). Both are then just below threshold, and about 80 nA flows into XM8 during the pulse. When ACT falls, XM7 charges X from XRAIL. The diode is 2.1 um wide so that XRAIL does not collapse when it shares its charge with X. X and WL are the only nodes above VDD, and X carries two thick gates.
+
+X does not reach VPP at once. After a pulse it rises to about a threshold below VPP and creeps up as XM6 charges it, so XM9 leaks into XM10 for a few nanoseconds. XM9 is made longer than the diode (0.6 um), so it leaks less than the diode supplies and fights XM10 less while X rises. A driver that stays deselected settles with X about 0.45 V below VPP, where the leak is negligible.
+
+XM10 takes its gate from X, so WL is held low as soon as VPP has lifted X above the NMOS threshold, whether or not VDD is present. While VDD is still off, ACT floats and is coupled up to about 0.5 V through XM7 and XM8. That is below the thick NMOS threshold and far from any stress limit on the thin devices.
 
 ======  =================  =================  ====================================
 Device  Type               W / L (um)         Role
 ======  =================  =================  ====================================
-XM1-4   pfet/nfet_01v8     0.42 / 0.15        select NAND, NB
-XM5     nfet_g5v0d10v5     0.42 / 0.5         pass from NB to X, gate at VDD
-XM6     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from NB
-XM7     nfet_g5v0d10v5     0.42 / 0.5         WL pulldown from X (power-up)
-XM8     pfet_g5v0d10v5     0.42 / 0.5         X limiter, gate SEL
-XM9     pfet_g5v0d10v5     0.42 / 0.5         X pullup, gate WL
-XM10    pfet_g5v0d10v5     0.42 / 0.5         WL limiter, gate NB
-XM11    pfet_g5v0d10v5     0.42 / 0.5         WL pullup, gate X
+XM1-2   pfet/nfet_01v8     0.42 / 0.15        SEL inverter, SELB
+XM3-4   nfet/pfet_01v8     0.42 / 0.15        pass pair from WLE to ACT
+XM5     nfet_01v8          0.42 / 0.15        holds ACT low when deselected
+XM6     pfet_g5v0d10v5     2.1 / 0.5          diode from VPP to XRAIL
+XM7     pfet_g5v0d10v5     0.42 / 0.5         X pullup from XRAIL, gate ACT
+XM8     nfet_g5v0d10v5     0.42 / 0.5         X pulldown, gate ACT
+XM9     pfet_g5v0d10v5     0.42 / 0.6         WL pullup, gate X
+XM10    nfet_g5v0d10v5     0.42 / 0.5         WL pulldown and power-up hold, gate X
 ======  =================  =================  ====================================
+
+The figures below are from the cell testbench, schematic, one ``signoff sim`` run per corner on the working tree at 7066732 with this driver. ``wle_load_ff`` is the charge that WLE delivers into the unselected driver on one rising edge, divided by VDD. The previous driver gave 0.96 fF at tt, because WLE drove a thin PMOS and a thin NMOS gate in every driver.
+
+WL is slightly slower to close than before. In hand runs it crosses VPP/2 0.37 ns after WLE falls at tt (0.31 ns with the previous driver) and 0.57 ns after at ss.
+
+======  ======  =======  ========  =======  ========
+Corner  Driver  WL+DWL   WLE load  WL rise  Power-up
+        (fJ)    (fJ)     (fF)      (ns)     WL (mV)
+======  ======  =======  ========  =======  ========
+tt      61.1    117.8    0.566     0.33     288
+ss      49.1    94.4     0.626     0.49     297
+ff      76.4    148.1    0.511     0.25     274
+sf      50.9    98.5     0.551     0.40     227
+fs      49.1    94.4     0.599     0.39     315
+======  ======  =======  ========  =======  ========
+
+At tt the driver takes 18.5 fC from VPP per cycle and almost nothing from VDD. In a hand run of a copy of the cell testbench with the VPP current integrated by phase, 9.0 fC charged WL, 7.7 fC went into X and through XM9 and XM10 while both conducted at the fall, 0.7 fC crossed XM6 and XM7 during the pulse and 1.1 fC leaked through XM9 after it. The driver energy does not include the charge that WLE delivers into the selected driver's ACT, which is 6.4 fC per rising edge against 1.9 fC into the NAND of the previous driver. With 18 drivers on WLE and one of them selected, the line carries 23.7 fC per pulse instead of 31.5 fC.
+
+The read testbench at tt (``signoff sim ... read --corner tt``) still reads all 32 bits with this driver. Its wordline energy is 137 fJ and its read energy 1.066 pJ, against 192 fJ and 1.124 pJ when the same deck was rerun by hand with the previous driver. The precharge drop moved from 20.3 mV to 22.2 mV in the same pair of runs, and both miss the 10 mV row.
+
+Every attempt on the energy below was run at tt on the schematic. The first line comes from the cell testbench, and the others from hand runs of a copy of it with the driver replaced.
+
+* The cross-coupled pair with a limiter on each pullup, as the previous driver and six variants of it, took 95 fJ to 117 fJ (99 fJ as kept).
+* A half latch behind the pass pair, with limiters gated by ACT and NB and a power-up hold on X, took 97 fJ. X still carried two thick gates, and both edges were fought through a limiter.
+* The same without the hold took 86 fJ, but WL rose to 787 mV when VPP came first, mostly through the gate of the X keeper.
+* X pulled up from a diode rail through a 0.42 um diode, with the WL pulldown and the hold merged on X, took 76 fJ. X then rose slowly at the fall and XM9 fought XM10.
+* The diode at 0.84, 2.1 and 4.2 um gave 68.8, 64.3 and 61.3 fJ.
+* XM9 at l = 0.6 um with the 2.1 um diode gave 61.1 fJ and was kept. At l = 0.8 um it gave 60.1 fJ, but the rise slowed from 0.33 ns to 0.40 ns.
+* XM7 at l = 0.8 um gave 66.4 fJ, because X rose more slowly, and XM10 at w = 0.84 um gave 77.5 fJ.
 
 Column IO
 ---------
