@@ -14,6 +14,7 @@ from model import noise, params as measured, sense  # noqa: E402
 
 SIGNAL = 0.05
 TRIM_UNITS = 4
+SENSE_UNITS = (4, 15)      # trim codes that the sense deck forces
 COLUMN_FIGURES = ["bitline_noise_uv", "bl_se_mv", "blb_se_mv", "sn_se_mv", "tap1_ps", "tap2_ps",
                   "c_bl_ff", "c_blb_ff", "c_bl_one_ff", "c_blb_one_ff",
                   "bl_from_bl_mv", "blb_from_bl_mv", "bl_from_blb_mv", "blb_from_blb_mv"]
@@ -23,6 +24,9 @@ BLOCK_FIGURES = ["pair_gm_us", "latch_noise_nv", "i1_ua", "i2_ua", "sn_slope_mv_
                  "jump_before_1", "jump_middle_1", "jump_after_1"]
 # Storage capacitor of the cell, 1.8 um square MIM with the model's 0.15 um edge on each side
 CELL_CAPACITANCE = 2e-15 * (1.8 + 0.3) ** 2
+# Bound of the offset_after_cal row. The cal bench fails any part that keeps more after trim, and
+# the model bench cannot read the cal bench's own worst, so the bound stands in for it.
+RESIDUAL_OFFSET = 10e-3
 
 
 def environment(name):
@@ -86,8 +90,8 @@ def transistor_sense(work, netlist_text):
     text = run(work, write_deck(work, "sense.sp", {"sig": SIGNAL}, netlist_text))
     times = measured.all_values(text, "sense_time_ns")
     droops = measured.all_values(text, "droop_pct")
-    if len(times) != 4 or len(droops) != 4:
-        raise SystemExit(f"model: the sense deck printed {len(times)} sense times, four cases expected")
+    if len(times) != 8 or len(droops) != 8:
+        raise SystemExit(f"model: the sense deck printed {len(times)} sense times, eight cases expected")
     return max(times), max(droops)
 
 
@@ -117,13 +121,19 @@ def model_parameters(vdd, temp_c, column, blocks, latch, restore, knee):
     return values
 
 
-def trimmed_cases(base, signal):
-    """The sense deck's four cases: trim units on either bitline, either data, offset cancelled."""
+def trimmed_cases(base, signal, c_unit):
+    """The sense deck's eight cases: 4 and 15 trim units on either bitline, either data, offset cancelled."""
     cases = []
-    for p in (base, base.replace(c_bl=base.c_blb, c_blb=base.c_bl)):
-        trip = sense.trip_signal(p)
-        for polarity in (1, -1):
-            cases.append((p.replace(v_cm=base.v_cm + polarity * signal / 2), trip + polarity * signal))
+    for units in SENSE_UNITS:
+        extra = (units - TRIM_UNITS) * c_unit
+        if base.c_bl >= base.c_blb:
+            trimmed = base.replace(c_bl=base.c_bl + extra)
+        else:
+            trimmed = base.replace(c_blb=base.c_blb + extra)
+        for p in (trimmed, trimmed.replace(c_bl=trimmed.c_blb, c_blb=trimmed.c_bl)):
+            trip = sense.trip_signal(p)
+            for polarity in (1, -1):
+                cases.append((p.replace(v_cm=base.v_cm + polarity * signal / 2), trip + polarity * signal))
     return cases
 
 
@@ -145,8 +155,10 @@ def main():
     base = sense.SenseParams.from_dict(values)
 
     # SENSE TIME AND DROOP
+    c_unit = measured.trim_unit(column["c_bl_ff"], column["c_bl_one_ff"], column["c_blb_ff"],
+                                column["c_blb_one_ff"], TRIM_UNITS) * 1e-15
     model_times, model_droops = [], []
-    for p, signal in trimmed_cases(base, SIGNAL):
+    for p, signal in trimmed_cases(base, SIGNAL, c_unit):
         result = sense.simulate(p, signal)
         model_times.append(result.sense_time)
         model_droops.append(result.droop_pct)
@@ -156,10 +168,8 @@ def main():
     error_pct = abs(model_time - transistor_time) / transistor_time * 100
 
     # ERROR RATE
-    # The residual offset after the trim is uniform over one step, and the calibration's last
-    # decision sees the same noise as the read, so the two noises add.
-    c_unit = measured.trim_unit(column["c_bl_ff"], column["c_bl_one_ff"], column["c_blb_ff"],
-                                column["c_blb_one_ff"], TRIM_UNITS) * 1e-15
+    # The calibration's last decision sees the same noise as the read, so the two noises add. The
+    # residual offset is taken at its bound and always against the signal.
     untrimmed = min(base.c_bl, base.c_blb)
     step = abs(sense.trim_step(base.replace(c_bl=untrimmed, c_blb=untrimmed), c_unit))
     ktc = measured.ktc_ratio(column["bitline_noise_uv"] * 1e-6, base.c_bl, base.c_blb, temp_c)
@@ -169,10 +179,10 @@ def main():
         column["bitline_noise_uv"] * 1e-6, blocks["latch_noise_nv"] * 1e-9, blocks["pair_gm_us"] * 1e-6,
         untrimmed, CELL_CAPACITANCE, temp_c)
     sigma_total = math.sqrt(2.0) * sigma
-    rate_30mv = noise.error_rate(0.03, sigma_total, step)
-    rate_30mv_log10 = noise.log10_error_rate(0.03, sigma_total, step)
-    signal_1e6 = noise.signal_for_error_rate(1e-6, sigma_total, step)
-    signal_1e9 = noise.signal_for_error_rate(1e-9, sigma_total, step)
+    rate_30mv = noise.error_rate(0.03, sigma_total, RESIDUAL_OFFSET)
+    rate_30mv_log10 = noise.log10_error_rate(0.03, sigma_total, RESIDUAL_OFFSET)
+    signal_1e6 = noise.signal_for_error_rate(1e-6, sigma_total, RESIDUAL_OFFSET)
+    signal_1e9 = noise.signal_for_error_rate(1e-9, sigma_total, RESIDUAL_OFFSET)
 
     # RECORD
     (work / "model_params.json").write_text(json.dumps(
@@ -188,6 +198,7 @@ def main():
         ("error_rate_30mv_log10", rate_30mv_log10),
         ("signal_1e6_mv", signal_1e6 * 1e3),
         ("signal_1e9_mv", signal_1e9 * 1e3),
+        ("residual_offset_mv", RESIDUAL_OFFSET * 1e3),
         ("noise_uv", sigma_total * 1e6),
         ("latch_noise_uv", sigma_latch * 1e6),
         ("bitline_noise_uv", column["bitline_noise_uv"]),
@@ -218,6 +229,8 @@ def main():
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    print("note: noise_uv and the error rates are estimates from .noise, "
+          "because ngspice's devices are silent in transient")
 
 
 if __name__ == "__main__":

@@ -279,42 +279,67 @@ class Ekv(unittest.TestCase):
 
 class ErrorRate(unittest.TestCase):
 
-    def test_plain_gaussian_without_step(self):
+    def test_plain_gaussian_without_offset(self):
         for signal in (0.5e-3, 3e-3, 10e-3):
             expected = 0.5 * math.erfc(signal / (2e-3 * math.sqrt(2.0)))
             self.assertAlmostEqual(noise.error_rate(signal, 2e-3, 0.0) / expected, 1.0, delta=1e-9)
 
-    def test_uniform_offset_known_answer(self):
-        # mean of the Gaussian tail over [s - step/2, s + step/2], by its antiderivative
-        sigma, step, signal = 2e-3, 3e-3, 4e-3
+    def test_offset_against_the_signal_known_answer(self):
+        # 1 mV of noise and 10 mV of offset leave 20 sigma of margin at 30 mV
+        expected = 0.5 * math.erfc(20.0 / math.sqrt(2.0))
+        for signal in (30e-3, -30e-3):
+            self.assertAlmostEqual(noise.error_rate(signal, 1e-3, 10e-3) / expected, 1.0, delta=1e-9)
+        self.assertAlmostEqual(noise.error_rate(10e-3, 1e-3, 10e-3), 0.5, delta=1e-12)
+        self.assertAlmostEqual(noise.error_rate(8e-3, 1e-3, 10e-3), 1.0 - 0.5 * math.erfc(2.0 / math.sqrt(2.0)),
+                               delta=1e-12)
 
-        def antiderivative(x):
-            z = x / sigma
-            return x * 0.5 * math.erfc(z / math.sqrt(2)) - sigma * math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
-
-        expected = (antiderivative(signal + step / 2) - antiderivative(signal - step / 2)) / step
-        self.assertAlmostEqual(noise.error_rate(signal, sigma, step) / expected, 1.0, delta=1e-8)
-        self.assertGreater(noise.error_rate(signal, sigma, step), noise.error_rate(signal, sigma, 0.0))
+    def test_offset_never_helps(self):
+        for small, large in ((2e-3, 10e-3), (10e-3, 2e-3)):
+            for signal in (5e-3, 15e-3, 30e-3, -15e-3):
+                rates = {offset: noise.error_rate(signal, 1e-3, offset) for offset in (small, large)}
+                self.assertGreater(rates[max(small, large)], rates[min(small, large)])
+                self.assertGreaterEqual(rates[min(small, large)], noise.error_rate(signal, 1e-3, 0.0))
 
     def test_monotonic_in_signal(self):
         rates = [noise.error_rate(s, 2e-3, 3e-3) for s in np.linspace(0.0, 30e-3, 31)]
-        self.assertAlmostEqual(rates[0], 0.5, delta=1e-9)
         self.assertTrue(all(later < earlier for earlier, later in zip(rates, rates[1:])))
         self.assertEqual(noise.error_rate(-5e-3, 2e-3, 3e-3), noise.error_rate(5e-3, 2e-3, 3e-3))
 
     def test_signal_for_error_rate(self):
         signal = noise.signal_for_error_rate(1e-6, 2e-3, 0.0)
         self.assertAlmostEqual(signal / (2e-3 * 4.753424), 1.0, delta=1e-5)
-        signal = noise.signal_for_error_rate(1e-9, 2e-3, 3e-3)
-        self.assertAlmostEqual(noise.error_rate(signal, 2e-3, 3e-3) / 1e-9, 1.0, delta=1e-6)
-        self.assertGreater(signal, noise.signal_for_error_rate(1e-9, 2e-3, 0.0))
+        signal = noise.signal_for_error_rate(1e-6, 1e-3, 10e-3)
+        self.assertAlmostEqual(signal, 10e-3 + 4.753424e-3, delta=1e-8)
+        signal = noise.signal_for_error_rate(1e-9, 1e-3, 10e-3)
+        self.assertAlmostEqual(signal, 10e-3 + 5.997807e-3, delta=1e-8)
+        self.assertAlmostEqual(noise.error_rate(signal, 1e-3, 10e-3) / 1e-9, 1.0, delta=1e-6)
+
+    def test_log_known_answer(self):
+        # 20 sigma and 40 sigma of margin, from the tail's asymptotic series; the second underflows
+        for sigma, z in ((1e-3, 20.0), (0.5e-3, 40.0)):
+            series = 1 - z ** -2 + 3 * z ** -4 - 15 * z ** -6 + 105 * z ** -8
+            expected = (-z * z / 2 - math.log(z * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10.0)
+            self.assertAlmostEqual(noise.log10_error_rate(30e-3, sigma, 10e-3), expected, delta=1e-6)
+        self.assertEqual(noise.error_rate(30e-3, 0.5e-3, 10e-3), 0.0)
+        self.assertAlmostEqual(noise.log10_error_rate(12e-3, 1e-3, 10e-3),
+                               math.log10(noise.error_rate(12e-3, 1e-3, 10e-3)), places=9)
 
     def test_bad_arguments(self):
-        for sigma, step in ((0.0, 1e-3), (-1e-3, 1e-3), (2e-3, -1e-3), (float("nan"), 0.0)):
+        cases = ((0.0, 1e-3), (-1e-3, 1e-3), (float("nan"), 0.0), (float("inf"), 0.0),
+                 (2e-3, -1e-3), (2e-3, float("nan")), (2e-3, float("inf")))
+        for sigma, offset in cases:
             with self.assertRaises(ValueError):
-                noise.error_rate(1e-3, sigma, step)
+                noise.error_rate(30e-3, sigma, offset)
             with self.assertRaises(ValueError):
-                noise.signal_for_error_rate(1e-6, sigma, step)
+                noise.log10_error_rate(30e-3, sigma, offset)
+            with self.assertRaises(ValueError):
+                noise.signal_for_error_rate(1e-6, sigma, offset)
+        for signal in (float("nan"), float("inf")):
+            with self.assertRaises(ValueError):
+                noise.error_rate(signal, 1e-3, 10e-3)
+        for target in (0.0, 0.5, float("nan")):
+            with self.assertRaises(ValueError):
+                noise.signal_for_error_rate(target, 1e-3, 10e-3)
 
     def test_offset_yield_known_answer(self):
         sigma, step = 3.9e-3, 1.5e-3
@@ -349,19 +374,3 @@ class ErrorRate(unittest.TestCase):
 if __name__ == "__main__":
     unittest.main()
 
-
-class LogErrorRateTest(unittest.TestCase):
-    def test_agrees_with_the_rate_where_both_are_finite(self):
-        for signal in (0.005, 0.01, 0.02):
-            rate = noise.error_rate(signal, 1.2e-3, 0.8e-3)
-            self.assertAlmostEqual(noise.log10_error_rate(signal, 1.2e-3, 0.8e-3), math.log10(rate), places=5)
-        self.assertAlmostEqual(noise.log10_error_rate(0.004, 1e-3, 0.0), math.log10(noise.error_rate(0.004, 1e-3, 0.0)),
-                               places=9)
-
-    def test_stays_finite_where_the_rate_underflows(self):
-        self.assertEqual(noise.error_rate(0.03, 0.7e-3, 0.8e-3), 0.0)
-        value = noise.log10_error_rate(0.03, 0.7e-3, 0.8e-3)
-        self.assertTrue(math.isfinite(value))
-        self.assertLess(value, -300)
-        with self.assertRaises(ValueError):
-            noise.log10_error_rate(0.03, -0.7e-3, 0.8e-3)

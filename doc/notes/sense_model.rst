@@ -89,11 +89,21 @@ ngspice's devices are silent in transient, so the decision noise is an
 estimate from ``.noise``. It adds the bitline noise frozen when EQ falls, the
 latch's input noise density integrated over 1/(4 tau) with tau = C_BL/gm of one
 side, and kT/C of the cell and the dummy shared onto the bitlines. The last
-calibration decision sees the same noise, so the two add, and the residual
-offset after the trim is uniform over one trim step. ``model.error_rate_30mv``
-is the error probability at 30 mV, ``error_rate_30mv_log10`` its logarithm
-(the rate underflows to 0 at fs), and ``signal_1e6_mv`` and ``signal_1e9_mv``
-the signals that give 1e-6 and 1e-9.
+calibration decision sees the same noise, and the two add.
+
+The offset that remains after calibration is taken at the bound of the
+``offset_after_cal`` row (10 mV, printed as ``residual_offset_mv``) and placed
+against the signal. A read is wrong when the noise exceeds the signal less
+that offset. The residual is not taken as uniform over one trim step, because
+the transistors' calibration in the cal bench's mismatch run can leave more
+than a step. The cal bench fails any part beyond the bound, and the model bench
+cannot read the cal bench's results, which makes the bound the tightest value
+known to cover every passing part.
+
+``model.error_rate_30mv`` is the error probability at 30 mV and
+``error_rate_30mv_log10`` its logarithm, which stays finite where the rate
+underflows. ``signal_1e6_mv`` and ``signal_1e9_mv`` are the signals that give
+1e-6 and 1e-9, that is the offset plus 4.75 and 6.00 sigma of noise.
 
 Failures and fixes
 ------------------
