@@ -3,6 +3,7 @@
 * The input thresholds are equal because a gap between them passes an unknown level that Icarus takes as a second edge.
 .model bench_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model bench_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model bench_dac_inverted dac_bridge out_low={vdd} out_high=0 t_rise=100p t_fall=100p
 
 * LOGIC BUFFER
 .subckt bench_buffer A Y VDD VSS

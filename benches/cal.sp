@@ -8,7 +8,7 @@ brasense calibration and latch trip point
 * The trim chains have floating inner nodes, so every node gets a 1 Tohm shunt.
 .option rshunt=1e12
 
-.param plate_lsb=18m
+.param plate_lsb=8m
 .csparam plate_lsb={plate_lsb}
 .csparam vddc={vdd}
 
@@ -18,7 +18,7 @@ VVPP VPP 0 PWL(0 0 2n {vpp})
 VBLP VBLPS 0 PWL(0 0 2n {vdd/2})
 RBLPT VBLPS VBLP_T 20
 RBLPC VBLPS VBLP_C 20
-IREF VDD NBIAS PWL(0 0 2n 10u)
+IREF VDD NBIAS PWL(0 0 2n 5u)
 XBIAS NBIAS 0 bias
 * Cycle 0 starts at 2 ns, once the supplies are up. Reset is held for two cycles
 * because the mirror bias on its decoupling MIM is still rising through cycle 0,
@@ -26,11 +26,15 @@ XBIAS NBIAS 0 bias
 VRST RSTN 0 PWL(0 0 42n 0 42.1n {vdd})
 
 * READ PHASES
-* EQ falls 0.5 ns after PRE, as in a read.
+* As in a read, EQ falls 0.25 ns before PRE, so the precharge devices take its channel charge.
 VPRE PRES 0 PULSE({vdd} 0 5n 100p 100p 14.9n 20n)
 RPRE PRES PREI 200
 XBPRE PREI PRE VDD 0 bench_buffer
-VEQ EQS 0 PULSE({vdd} 0 5.5n 100p 100p 14.4n 20n)
+* The trim plates are reset until 0.5 ns before PRE falls, while the bitlines are still held.
+VPRST PRSTS 0 PULSE({vdd} 0 4.5n 100p 100p 15.4n 20n)
+RPRST PRSTS PRSTI 200
+XBPRST PRSTI PRST VDD 0 bench_buffer
+VEQ EQS 0 PULSE({vdd} 0 4.75n 100p 100p 15.15n 20n)
 REQ EQS EQI 200
 XBEQ EQI EQ VDD 0 bench_buffer
 VDWLE DWLES 0 PULSE(0 {vdd} 6n 100p 100p 17.9n 20n)
@@ -45,9 +49,9 @@ XBCSL CSLI CSL VDD 0 bench_buffer
 * The controller clock rises at 17.5 ns of the cycle, not 17 ns. An Icarus edge
 * inside the SE fall made ngspice step back behind the Verilog time, which the
 * shim reports as a time reversal error. DOUT holds until PRE at 18 ns.
-* The falling edge, 2.9 ns into the next cycle, latches the selects and the trim
-* after DWLE has fallen and before it rises again.
-VCLK CLK 0 PULSE(0 {vdd} 19.5n 100p 100p 5.4n 20n)
+* The falling edge, 2 ns into the next cycle, latches the selects and the trim as DWLE falls
+* and before the plate resets end, so a trim switch that opens leaves no charge on its units.
+VCLK CLK 0 PULSE(0 {vdd} 19.5n 100p 100p 4.4n 20n)
 
 * CONTROLLER AND TRIP SEARCH
 XBOUT DOUT SAOUT VDD 0 bench_buffer
@@ -69,7 +73,7 @@ XBDT QDSELT DSELT VDD 0 bench_buffer
 XBDC QDSELC DSELC VDD 0 bench_buffer
 
 * SENSE CORE
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
+XCORE BL BLB PRE PRST EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
 XCHAIN SE SE2 RSTB NBIAS VDD 0 delay_chain
 
 * COLUMN LOADS

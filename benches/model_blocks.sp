@@ -25,7 +25,7 @@ VSNL SNL 0 0
 * through a noiseless 1 ohm resistor. The input is side A's gate, so the input-referred noise is the
 * pair's differential noise.
 XLATCHN BLN BLBN SNN 0 sa_latch
-IREFN VDD NBN 10u
+IREFN VDD NBN 5u
 XBIASN NBN 0 bias
 XDRIVEN SNN NBN VDD 0 0 VDD 0 sa_drive
 VBLN BLNS 0 {vcm}
@@ -35,18 +35,18 @@ VBLBN BLBN 0 {vcm} ac 1
 * DRIVE LEGS
 * The drawn core's legs, measured where the latch carries their whole current from the bitlines.
 * Both bitlines sit at VDD, so SN stays high and the legs stay saturated.
-XCOREI BLI BLI PREI PREI VBI VBI VDD SE2I VDD NBI TI TI TI TI TI VDD 0 sense_core
+XCOREI BLI BLI PREI PREI PREI VBI VBI VDD SE2I VDD NBI TI TI TI TI TI VDD 0 sense_core
 VBLI BLI 0 {vdd}
 VPREI PREI 0 0
 VBI VBI 0 {vdd/2}
 VTI TI 0 0
-IREFI VDD NBI 10u
+IREFI VDD NBI 5u
 XBIASI NBI 0 bias
 VSE2I SE2I 0 PWL(0 0 1.5n 0 1.6n {vdd})
 
 * LEG LAW
 * Each leg's schematic with SN on a source, for the level where it leaves saturation.
-IREFD VDD NBD 10u
+IREFD VDD NBD 5u
 XBIASD NBD 0 bias
 XDRIVE SND NBD VDD 0 0 VDD 0 sa_drive
 VSND SND 0 0
@@ -63,13 +63,13 @@ VBLBR BLBR 0 0
 * The drawn core with both bitlines at 0 V, so the latch stays off and SN keeps the level set by .ic.
 * D1 and D2 start at VSS, as on the running mirror in a read. For the jumps NBIAS is held at 0 V, so
 * no leg discharges SN between the edges.
-XCORE BLJ BLJ PREJ PREJ VBJ VBJ SEJ SE2J RSTBJ NBJ TJ TJ TJ TJ TJ VDD 0 sense_core
+XCORE BLJ BLJ PREJ PREJ PREJ VBJ VBJ SEJ SE2J RSTBJ NBJ TJ TJ TJ TJ TJ VDD 0 sense_core
 VBLJ BLJ 0 0
 VPREJ PREJ 0 0
 VBJ VBJ 0 {vdd/2}
 VTJ TJ 0 0
 VRSTBJ RSTBJ 0 {vdd}
-IREFJ VDD NBJS 10u
+IREFJ VDD NBJS 5u
 XBIASJ NBJS 0 bias
 VNBJ NBJC 0 0
 RNBJS NBJS NBJ {1/(1e-9 + biason)}

@@ -2,7 +2,8 @@ brasense sense core read in the read's own phase order, input from a cell's stor
 
 .param sig=0.05
 .param side=0 vcell=0.9 plate=0 onbl=1
-* Largest trim magnitude that calibration gave over the mismatch run (4 units), forced on either side.
+* The trim is forced to 4 units and to full scale (15 units) on either side, each with the offset
+* that it cancels, since calibrated parts in the mismatch run reach both.
 .param t3=0 t2=1 t1=0 t0=0
 .include $ROOT/spice/sense_core.spice
 .include $ROOT/spice/delay_chain.spice
@@ -32,6 +33,20 @@ let v90 = 0.9*vddc
 let probe_low = half - 0.1
 let probe_high = half + 0.1
 
+set trip4s0 = 0
+set trip4s1 = 0
+foreach trimunits 4 15
+if $trimunits = 4
+  alterparam t3 = 0
+  alterparam t2 = 1
+  alterparam t1 = 0
+  alterparam t0 = 0
+else
+  alterparam t3 = 1
+  alterparam t2 = 1
+  alterparam t1 = 1
+  alterparam t0 = 1
+end
 foreach trimside 0 1
   alterparam side = $trimside
 
@@ -66,8 +81,11 @@ foreach trimside 0 1
   * TRIM OFFSET
   * With 3 mV either way at SE the latch is still linear at tap 1, so the zero of its output there
   * is the offset that the trim code adds. A calibrated part carries the opposite offset.
+  * At full scale the search starts from the 4-unit offset scaled by the code.
+  let center = ($trimunits - 4)/11*3.75*((1 - $trimside)*$trip4s0 + $trimside*$trip4s1)
+  set center = "$&center"
   foreach probe 0 1
-    let target = (2*$probe - 1)*0.003
+    let target = $center + (2*$probe - 1)*0.003
     let vprobe = probe_low + (target - $split_low)/$slope
     alterparam vcell = $&vprobe
     reset
@@ -100,6 +118,9 @@ foreach trimside 0 1
   echo "offset_cancelled_mv = $&offset_cancelled_mv"
   set gain = "$&gain"
   set trip = "$&trip"
+  if $trimunits = 4
+    set trip4s$trimside = "$trip"
+  end
 
   * OFFSET PLATE STEP
   let vbalance = probe_low + ($trip - $split_low)/$slope
@@ -254,7 +275,7 @@ foreach trimside 0 1
     echo "chain_energy_fj = $&chain_energy_fj"
 
     * WAVEFORMS FOR THE DATASHEET
-    wrdata sense_wave_$trimside$data v(bl) v(blb) v(xcore.sn) v(se) v(se2) v(rstb)
+    wrdata sense_wave_$trimunits$trimside$data v(bl) v(blb) v(xcore.sn) v(se) v(se2) v(rstb)
 
     foreach figure tsense trst ttap1 teqfall twl tsefall tse2off trstoff
       if $figure < 0
@@ -263,6 +284,7 @@ foreach trimside 0 1
       end
     end
   end
+end
 end
 .endc
 .end

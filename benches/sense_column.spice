@@ -8,7 +8,7 @@ VWL VDDWL 0 {vdd}
 VVPP VPP 0 {vpp}
 VPH VPH 0 {vdd}
 VREF VDDR 0 {vdd}
-IREF VDDR NBIAS 10u
+IREF VDDR NBIAS 5u
 XBIAS NBIAS 0 bias
 VBLP VBLPS 0 {vdd/2}
 RBLPT VBLPS VBLP_T 50
@@ -17,21 +17,23 @@ RBLPC VBLPS VBLP_C 50
 * PHASES
 * Inverted sources and one inverter a phase, as in the read bench.
 VPREB PREB_SRC 0 PULSE(0 {vdd} 3n 100p 100p 14.9n 20n)
-VEQB EQB_SRC 0 PULSE(0 {vdd} 3.5n 100p 100p 14.4n 20n)
+VEQB EQB_SRC 0 PULSE(0 {vdd} 2.75n 100p 100p 15.15n 20n)
 VWLEB WLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 11.9n 20n)
 VDWLEB DWLEB_SRC 0 PULSE({vdd} 0 4n 100p 100p 17.9n 20n)
 VSEB SEB_SRC 0 PULSE({vdd} 0 8n 100p 100p 8.9n 20n)
+VPRSTB PRSTB_SRC 0 PULSE(0 {vdd} 2.5n 100p 100p 15.4n 20n)
 RPREB PREB_SRC PREB 200
 REQB EQB_SRC EQB 200
 RWLEB WLEB_SRC WLEB 200
 RDWLEB DWLEB_SRC DWLEB 200
 RSEB SEB_SRC SEB 200
-* PRE and EQ drive the drawn core's long bus tracks, so their last stage is the wide inverter.
-XIPRE PREB PRE VPH 0 bench_inv_wide
-XIEQ EQB EQ VPH 0 bench_inv_wide
+RPRSTB PRSTB_SRC PRSTB 200
+XIPRE PREB PRE VPH 0 bench_inv
+XIEQ EQB EQ VPH 0 bench_inv
 XIWLE WLEB WLE VPH 0 bench_inv
 XIDWLE DWLEB DWLE VPH 0 bench_inv
 XISE SEB SE VPH 0 bench_inv
+XIPRST PRSTB PRST VPH 0 bench_inv
 
 * TRIM
 VT4 T4S 0 {side*vdd}
@@ -76,7 +78,7 @@ RWLOFF WLOFF 0 200
 RIOLOW IOLOW 0 200
 
 * DEVICE UNDER TEST
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
+XCORE BL BLB PRE PRST EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sense_core
 XCHAIN SE SE2 RSTB NBIAS VDDT 0 delay_chain
 
 * BL LOAD

@@ -8,7 +8,7 @@ brasense cell signal with the trim at both full-scale ends
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vpp vpp 0 {vpp}
-Iref vdd nbias 10u
+Iref vdd nbias 5u
 Xbias nbias 0 bias
 Vblp blp_src 0 {vdd/2}
 Rblp_t blp_src vblp_t 500
@@ -17,7 +17,9 @@ Rblp_c blp_src vblp_c 500
 * PHASES
 Vpre pre_src 0 PULSE({vdd} 0 3n 100p 100p 14.9n 20n)
 Rpre pre_src pre 200
-Veq eq_src 0 PULSE({vdd} 0 3.5n 100p 100p 14.4n 20n)
+Vprst prst_src 0 PULSE({vdd} 0 2.5n 100p 100p 15.4n 20n)
+Rprst prst_src prst 200
+Veq eq_src 0 PULSE({vdd} 0 2.75n 100p 100p 15.15n 20n)
 Req eq_src eq 200
 Vwle wle_src 0 PULSE(0 {vdd} 4n 100p 100p 11.9n 20n)
 Rwle wle_src wle 200
@@ -46,7 +48,7 @@ Rsel sel_src sel 200
 Rlow low 0 200
 
 * SENSE CORE
-XCORE bl blb pre eq vblp_t vblp_c se se2 rstb nbias trim4 magnitude magnitude magnitude magnitude vdd 0 sense_core
+XCORE bl blb pre prst eq vblp_t vblp_c se se2 rstb nbias trim4 magnitude magnitude magnitude magnitude vdd 0 sense_core
 XCHAIN se se2 rstb nbias vdd 0 delay_chain
 
 * CELL UNDER TEST AND REFERENCE

@@ -1,4 +1,4 @@
-.subckt brasense_column VDDWL VPP VDDSA VDDTC VDDIO VSS VBLP_T VBLP_C NBIAS PRE EQ WLE DWLE SE CSL WE DIN DOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 DSEL_T DSEL_C TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt brasense_column VDDWL VPP VDDSA VDDTC VDDIO VSS VBLP_T VBLP_C NBIAS PRE PRST EQ WLE DWLE SE CSL WE DIN DOUT ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 DSEL_T DSEL_C TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ARRAY
 XC0 BL WL0 VSS cell
@@ -41,7 +41,7 @@ XWDT DSEL_T DWLE DWL_T VDDWL VPP VSS wl_driver
 XWDC DSEL_C DWLE DWL_C VDDWL VPP VSS wl_driver
 
 * SENSE CORE AND TIMING
-XCORE BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDSA VSS sense_core
+XCORE BL BLB PRE PRST EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDSA VSS sense_core
 XCHAIN SE SE2 RSTB NBIAS VDDTC VSS delay_chain
 
 * COLUMN IO
