@@ -8,7 +8,7 @@ brasense calibration and latch trip point
 * The trim chains have floating inner nodes, so every node gets a 1 Tohm shunt.
 .option rshunt=1e12
 
-.param plate_lsb=8m
+.param plate_lsb=12m
 .csparam plate_lsb={plate_lsb}
 .csparam vddc={vdd}
 

@@ -60,3 +60,28 @@ search that follows a history prints ``trip_trimmed_mv`` and leaves
 
 Runs: cal bench, ten mismatch samples at each corner, schematic (``signoff sim``); the split
 history from a copy of the cal deck run by hand at tt, schematic.
+
+Trim switches after the plate reset
+-----------------------------------
+
+On the lean core the nominal part (no mismatch, 0.44 mV before trim) calibrated
+to code 20, four units off, and ended at -15.2 mV (cal bench at ss, schematic,
+``--samples 0``, on the working tree before commit 9478031). Its decisions
+alternated with the trial code: the split at SE, with no input, was +7.4 mV with
+8 units connected on the trial before and -18.0 mV after a 4 um switch opened.
+
+The cal bench's clock fell 2.9 ns into the cycle, so the select latch changed
+the trim after PRST had fallen at 2.5 ns. An opening switch left half its
+channel charge on its floating bottom plates, and the series units carried it
+onto the bitline. The clock now falls at 2 ns, as in the read bench, so every
+trim change lands while the plates are still held. The nominal part then
+calibrated to code 16 and ended at -0.44 mV, and the ten mismatch samples at ss
+ended at 1.3 mV to 3.9 mV. Finding 29 (sample 6 of the mismatch run at 7066732,
+4 units off) had the same clock, with the trim changing 0.1 ns before PRE, which
+then gated the resets, fell. That core was not rerun, so the lean core's result
+is what covers it.
+
+The bench's plate step is now 12 mV a code (0.55 mV to 0.60 mV of split at fs on
+the schematic). At 8 mV a code the bracket check of sample 6 failed at fs with
+the trimmed trip at 1.3 mV, which is within the history that the check is there
+to catch; at 12 mV every bracket passed (cal bench at fs, schematic).

@@ -24,9 +24,10 @@ Every phase input comes from a PULSE source through 200 ohm and a
 ===== ============ ============
 Phase High from    Low from
 ===== ============ ============
+PRST  18 ns        2.5 ns
+EQ    18 ns        2.75 ns
 PRE   18 ns        3 ns
-EQ    18 ns        3.5 ns
-DWLE  4 ns         19.5 ns
+DWLE  4 ns         2 ns
 SE    8 ns         17 ns
 CSL   12 ns        15 ns
 ===== ============ ============
@@ -38,7 +39,7 @@ controller through one more.
 Sequence
 --------
 
-VDD, VPP, the VDD/2 rail and the 10 uA reference ramp from zero over the first
+VDD, VPP, the VDD/2 rail and the 5 uA reference ramp from zero over the first
 2 ns, and cycle 0 starts at 2 ns. Reset is released at 42 ns, after two cycles,
 because the mirror bias needs about 40 ns to settle (see
 ``cal_startup_bias.rst``).
@@ -57,7 +58,7 @@ Cycles      Step
 Both dummy wordlines open in every cycle of both searches, as they do during
 calibration, so each bitline carries one access device and one cell
 capacitor. The controller clock rises at 17.5 ns of each cycle (see
-``cosim_time_reversal.rst``) and falls 2.9 ns into the next, where
+``cosim_time_reversal.rst``) and falls 2 ns into the next, before the plate resets end, where
 ``brasense_select_latch`` passes the trim and the dummy selects to the column.
 The run ends at 541 ns.
 
@@ -66,7 +67,7 @@ Input split
 
 The search code (8 bits, 128 is zero) sets the step of two bench plates, one
 coupled to each bitline through 1 fF. The plates step in opposite directions
-by ``plate_lsb`` (18 mV, about 0.36 mV of split a code on the extracted bitline) a code at 3.75 ns, after EQ has fallen and before the
+by ``plate_lsb`` (12 mV, about 0.6 mV of split a code on the lean schematic bitline) a code at 3.75 ns, after EQ has fallen and before the
 dummy wordlines rise, and return at 16.5 ns while the latch holds the
 bitlines. The two 1 fF capacitors add under 2% to a bitline.
 
@@ -74,7 +75,7 @@ The split per code is measured in the run, because the bitline capacitance
 moves with the corner and the trim. The second cycle of each search steps the
 plates by 64 codes, and the bitline split just before and just after that
 step gives the scale (``lsb_trimmed_mv``, ``lsb_untrimmed_mv``). It is about
-0.4 mV a code at every corner, so the search covers about +-50 mV.
+0.6 mV a code on the schematic, so the search covers about +-75 mV.
 
 The bisection keeps the highest code at which BLB still wins, so the trip
 point is taken half a code above it. A result of 0 or 255 is a clipped search,

@@ -29,3 +29,14 @@ extracted bitline had cut the split a code to 0.18 mV, under the history that th
 bracket check is meant to catch. The cal bench at fs on the extracted core
 (``signoff sim signoff/brasense.toml cal --corner fs`` at 7e4f017) then gave ``offset_mv`` from -2.6 mV to 1.6 mV over the ten samples, every bracket
 passed.
+
+Lean core
+---------
+
+On the lean bitline the equalizer was first cut to 1 um, half of 2 um on half
+the bitline. At ss the two bitlines were then still 140 mV apart 3 ns after EQ
+rose (sense bench at ss, schematic, waveforms from a copy of its deck on the
+working tree before commit 9478031). During precharge SN rests near the latch's
+conduction point, so the latch regenerates the restored split while the
+equalizer works at 0.3 V of overdrive. The equalizer is 2 um again, and the pair
+then meets within 0.5 ns.

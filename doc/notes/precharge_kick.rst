@@ -56,3 +56,38 @@ now the wide inverter, and the second pair sits in the free space under the
 first. The spread between corners (the cancellation overshoots at tt and falls
 short at ss) keeps the row open, so ``precharge_settled`` stands in
 ``signoff/pending``.
+
+Lean core
+---------
+
+The lean core drops both cancellation pairs, because their gates sat on the
+bitlines through the whole read with their channels on (about 5 fF a bitline).
+Two changes replace part of what they did:
+
+- The trim's plate resets moved from PRE to their own phase, PRST, which falls
+  0.5 ns before PRE while the precharge devices still hold the bitlines, so
+  their kick goes to VBLP.
+- EQ now falls 0.25 ns before PRE, so the precharge devices also take the
+  equalizer's charge.
+
+What is left is PRE's own fall on the 1.5 um precharge devices. On the sense
+bench at ss (schematic, ``signoff sim signoff/brasense.toml sense --corner ss
+--schematic --at sig=0.05`` on the working tree before commit 9478031) the worst
+deviation from EQ's fall to WL's rise went from 63 mV with EQ after PRE to
+35 mV to 38 mV with EQ first. The read bench at tt on the schematic
+(``signoff sim signoff/brasense.toml read --corner tt --schematic`` at 9478031)
+gives 40.9 mV. The precharge devices cannot be made smaller, because they must
+return the dummy's reset charge and SN's charge (next section), so
+``precharge_settled`` stays in ``signoff/pending``. The sense rows are taken at
+this common mode, since the sense bench runs the read's own phase order.
+
+Precharge supply on the lean bitline
+------------------------------------
+
+With 0.42 um precharge devices the bitlines were 30 mV to 100 mV under VDD/2 for
+most of the precharge at ss (same sense bench run, with the waveforms written
+out by hand from a copy of its deck). Right after EQ shorted the restored
+levels they sat at 0.71 V against 0.81 V, because the open dummy was being set
+to VDD/2 from the pair and SN was returning to its rest level through the
+latch, about 13 fC together, and the 0.42 um devices took 4 ns to give it back.
+At 1.5 um the pair is within 1 mV of VDD/2 2.5 ns after PRE rises.

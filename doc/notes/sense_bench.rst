@@ -7,8 +7,9 @@ Design
 The sense bench runs the sense core, the delay chain, the bias block and the
 column's own loads (eight cells and a dummy on each bitline, the wire estimate
 and col_io) through two read cycles and measures the second. The phases come in
-the read's order from inverters on a metered rail: PRE falls at 3 ns, EQ 0.5 ns
-later, WL and the opposite dummy's wordline rise at 4 ns, SE at 8 ns.
+the read's order from inverters on a metered rail: PRST falls at 2.5 ns, EQ at
+2.75 ns, PRE at 3 ns, WL and the opposite dummy's wordline rise at 4 ns, SE at
+8 ns.
 
 The input is a cell's stored level. The cell opens in the second cycle only and
 holds a level set at the start of the run, and the dummy opens in both cycles, so
@@ -22,16 +23,18 @@ BL. Every run prints ``split_se_mv`` and ``split_error_pct``.
 Trim and offset
 ---------------
 
-The trim is forced to 4 units, the largest code that calibration gave over the
-mismatch run, on either side. A calibrated part carries the latch offset that its
+The trim is forced to 4 units and to full scale (15 units) on either side,
+since calibrated parts in the mismatch run reach both. A calibrated part carries the latch offset that its
 code cancels, so the bench puts that offset back. Two short runs with 3 mV either
 way at SE give the latch's output at tap 1, which is still linear, and its zero
 is the offset of the code (3.3 mV to 3.6 mV at ss, extracted, in ``.ci/run`` at 7e4f017). A third run finds how far a
 step of two 1 fF bench plates moves that zero, and the final runs step the plates
 just after SE by the amount that cancels it. ``offset_cancelled_mv`` is printed.
+At full scale the two probes are centred on the 4-unit offset of the same side
+scaled by 15/4, so the latch is still linear there.
 
-Every combination of trim side and data (four) is a full run, and each prints
-every figure, so each row is judged on the worst of the four.
+Every combination of trim code, trim side and data (eight) is a full run, and
+each prints every figure, so each row is judged on the worst of the eight.
 
 Figures
 -------
@@ -74,3 +77,6 @@ Failures met on the way
   now ``sense_wave_$trimside$data``, with no extension.
 - The planted tap 1 fault put tap 1 after the end of the 30.2 ns offset probes at
   ss, and the bench quit without a figure. The probes now run to 31.6 ns.
+- The loop over the trim code was first named ``units``, which is one of
+  ngspice's own option variables, so ``if $units = 4`` never held and the
+  full-scale probes read undefined vectors. The loop variable is ``trimunits``.
