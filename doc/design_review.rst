@@ -246,3 +246,86 @@ stand in ``signoff/pending``.
        row (``model_sense_time``), and a tap 1 ramp drawn 1.42 um long is
        planted against it.
      - ``model_sense_time`` and the planted fault ``tap1_ramp_long``
+
+Review of the drawn core and of the lean column plan
+----------------------------------------------------
+
+The sign-off at 7066732 and the lean column plan were read with their run
+folders. Findings 27 to 34 and their fixes follow; the lean core that answers
+them is the one in ``layout/`` and ``spice/`` now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The drawn core's wiring sets the read energy: 1.19 pJ at tt against
+       0.4 pJ, with PRE on 59 fF of extracted wiring, the restore on 96 fF of
+       bitline and SE2 and RSTB on bus tracks.
+     - high
+     - The core redrawn compact to wiring budgets (PRE 10 fF, EQ, PRST, SE,
+       SE2 and RSTB 4 fF, BL and BLB 10 fF) with a bitline of at most 50 fF.
+       The read stays over 0.4 pJ (``doc/notes/read_energy.rst``).
+     - read bench ``energy_pj`` and its ``window_*`` figures; model bench
+       ``c_bl_ff`` at ss; ``doc/notes/sense_core_layout.rst``;
+       ``read_energy`` in ``signoff/pending``
+   * - 28
+     - The sense rows forced 4 trim units while calibrated parts reach 7 to
+       15 units.
+     - high
+     - The sense bench also forces 15 units on either side with the offset
+       that they cancel; every sense row takes the worst of eight cases.
+     - sense rows at every corner (``benches/sense.sp``)
+   * - 29
+     - A part with under 1 mV of offset calibrated 4 units off.
+     - medium
+     - The trim changed after its plate resets had ended, and an opening
+       switch left its charge on the series units. The select latch's clock
+       now falls before PRST ends in the cal bench
+       (``doc/notes/cal_decision_memory.rst``).
+     - cal bench at every corner, ``offset_mv`` against ``offset_before_mv``
+   * - 30
+     - The model's error rate took the post-trim offset as uniform over one
+       step, under what the transistors leave.
+     - medium
+     - The error rate and the minimum signals take the offset row's 10 mV
+       bound against the signal.
+     - model bench ``error_rate_30mv``, ``signal_1e6_mv``,
+       ``residual_offset_mv``; tests in ``tests/test_model.py``
+   * - 31
+     - The plan's delay chain and phase-input lines sat under the charge of
+       the gates that they must switch.
+     - high
+     - Floors priced from the gate charge; the read energy is compared part
+       by part with them.
+     - ``doc/notes/read_energy.rst`` floor table from the read bench at tt
+   * - 32
+     - The trim's plate resets on PRE kicked each floating plate when PRE
+       fell.
+     - high
+     - The resets have their own phase, PRST, which falls 0.5 ns before PRE
+       while the precharge devices hold the bitlines.
+     - ``precharge_drop_mv`` on the read bench at every corner
+       (``precharge_settled``, still in ``signoff/pending`` for PRE's own kick)
+   * - 33
+     - A VDD-level thin-oxide dummy wordline would leave 12 mV to 17 mV of
+       unmatched coupling against every "0" read.
+     - high
+     - The dummy stays a copy of the cell on its own VPP driver; the new
+       driver takes 61 fJ a pulse at tt.
+     - ``cell_signal`` on the read bench at every corner;
+       ``wordline_pulse_energy`` on the cell bench
+   * - 34
+     - A 2.3 fF trim unit on a 44 fF bitline would reach too little range; a
+       Cs of Cbl/15 fails with the trim at full scale.
+     - medium
+     - The unit is five 2 um MIMs in series (1.86 fF): on the lean bitline
+       its step is under 3 mV and 15 units cancel 26 mV to 37 mV (sense bench,
+       schematic). Cs stays 8.8 fF, above (Cbl + full-scale trim)/12.8.
+     - sense bench ``offset_cancelled_mv``; model bench ``trim_step_mv``;
+       ``signal_full_trim``; ``offset_after_cal``
