@@ -66,3 +66,70 @@ Two bench faults met on the way
 - In the control block, ``let x = a > b`` wrote a file named after ``b``,
   because ngspice takes ``>`` as an output redirection, and ``correct_bits``
   came out empty. The deck uses ``gt``.
+
+Lean column
+-----------
+
+The lean column redraws the sense core to wiring budgets around a bitline of
+about 45 fF at code zero and resizes each part toward the floor of its gate and
+wire charge. Attempts on the lean core, each the largest read of the read bench
+at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - run
+     - energy_pj
+   * - 1: lean core schematic (five-unit trim, PRST, no kick pairs, 1 um
+       restore), old bias, select buffers and column IO
+     - ``signoff sim signoff/brasense.toml read --corner tt --schematic`` on
+       the working tree before 9478031
+     - 0.683
+   * - 2: as 1, with the contention-free wordline driver, a 5 uA bias,
+       one minimum inverter a select, minimum phase drivers and 1 um column IO
+     - the same command at 9478031
+     - 0.555
+   * - 3: as 2, with the sense core extracted
+     - the sign-off run recorded in the README
+     - see the README
+
+The largest read of attempt 2 by block and phase window, in fJ (schematic):
+
+============ ========= ======= ===== ========== ===== ======= =====
+Block        precharge wl_open i1    i2_restore csl   closing total
+============ ========= ======= ===== ========== ===== ======= =====
+sense core   4.2       0.2     0.6   99.3       -0.4  -1.7    102.1
+phase inputs 73.2      14.8    10.7  14.2       0.0   27.3    140.1
+wordline     66.3      26.3    1.0   0.0        0.8   41.9    136.3
+delay chain  0.2       -5.1    13.5  14.2       0.0   52.8    75.6
+selects      35.4      0.0     0.0   -0.1       12.4  1.3     49.0
+column IO    25.5      0.0     0.0   0.0        9.1   -0.4    34.1
+VBLP rails   7.1       0.0     0.0   0.0        0.0   -0.6    6.4
+bias share   3.5       2.1     0.3   1.9        1.7   1.7     11.3
+============ ========= ======= ===== ========== ===== ======= =====
+
+Against the floors of the gate and wire charge that each part must switch:
+
+============================ ======== ===== ======
+Part                         measured floor budget
+============================ ======== ===== ======
+restore and the sense core   102      105   100
+PRE, EQ, PRST and the others 140      135   125
+WL and DWL pulses            136      100   100
+delay chain                  76       62    45
+selects                      49       none  15
+column IO                    34       none  10
+bias share                   11       11    5
+total                        555      413   400
+============================ ======== ===== ======
+
+The floors are the charge of the gates and wires that each part switches once a
+read at 1.8 V (the phase floor adds the 68 fJ of PRE and EQ to the 67 fJ of the
+other phases). No floor was worked for the selects and column IO, so their
+budgets stand alone. The sense core sits at its floor, since its restore now runs on
+the lean bitline with no crowbar left in the i2_restore window. The rest is over
+its floor by about 120 fJ, most of it in the wordline pulses, the selects and
+column IO. The floors add up to more than 0.4 pJ, so in this architecture the
+row cannot be met by sizing alone, and ``read_energy`` stays in
+``signoff/pending`` with these attempts.
