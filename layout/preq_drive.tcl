@@ -1,407 +1,395 @@
-namespace eval preq_drive {}
-
-# DRAWING HELPERS
-
-proc preq_drive::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+namespace eval preq_drive {
+    # PRECHARGE AND EQUALIZE
+    # Beside the sense amplifier at both ends of the straps: each bitline's
+    # precharge device, and under BLB's the equalizer, which takes BL on its
+    # inner column. One equalizer keeps EQ to a single riser.
+    variable equalizer {w 2 l 0.15 nf 1 topc 1 botc 0 viagate 0}
+    variable precharge {w 1.5 l 0.15 nf 1 topc 1 botc 0 viagate 0}
+    variable rail_precharge {w 0.42 l 0.15 nf 1 topc 1 botc 0 viagate 0}
+    variable side_x 3.95
+    variable equalizer_pad 3.35      ;# EQ contact inward, under the EQ riser
+    variable precharge_pad 4.35      ;# PRE contact outward
+    variable equalizer_y 1.05
+    variable precharge_y 3.6
+    variable rail_precharge_x 1.5    ;# SP precharge, mirror of the rail switch
+    variable rail_precharge_y 4.3
 }
 
-proc preq_drive::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+# One end of the straps. Side 1 is BLB's end, side -1 BL's, mirrored.
+proc preq_drive::side {side} {
+    variable equalizer
+    variable precharge
+    variable side_x
+    variable equalizer_y
+    variable precharge_y
+    variable equalizer_pad
+    variable precharge_pad
+    set draw::mirror $side
+    set inner [expr {$side_x - 0.22}]
+    set outer [expr {$side_x + 0.22}]
+    set own_y [expr {$side == 1 ? $::latch_restore::blb_y : $::latch_restore::bl_y}]
+    set high [expr {$precharge_y - [dict get $precharge w] / 2.0}]
 
-proc preq_drive::mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
+    # Precharge, outer column down to this side's strap
+    draw::mos nfet_01v8_lvt [expr {$side == 1 ? "XM2" : "XM1"}] $side_x $precharge_y $precharge
+    draw::rect metal1 [expr {$outer - 0.115}] $own_y [expr {$outer + 0.115}] $high
+    draw::via1 $outer $own_y
+    set pre_gate [expr {$precharge_y + [dict get $precharge w] / 2.0 + 0.275}]
+    draw::hline locali $side_x [expr {$precharge_pad + 0.085}] $pre_gate 0.17
+    draw::mcon $precharge_pad $pre_gate
 
-proc preq_drive::via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-# li pad to met2
-proc preq_drive::stack {x y} {
-    mcon $x $y
-    via1 $x $y
-}
-
-# Vertical met1 strip of a diffusion contact, 0.23 wide
-proc preq_drive::strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
-}
-
-proc preq_drive::hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc preq_drive::vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Places the device by its origin, which the generator puts at the gate centre
-# as long as both poly contacts are drawn.
-proc preq_drive::device {type name x y parameters} {
-    box values 0 0 0 0
-    set all [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        {guard 0 viagate 0} $parameters]
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$all
-    set definition [instance list celldef $name]
-    select cell $name
-    delete
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $definition child 0 0
-    identify $name
-    select clear
-}
-
-# Substrate or well tap strip with li and met1 on top
-proc preq_drive::tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
+    # Equalizer between the straps, gate pad inward
+    if {$side == 1} {
+        draw::mos nfet_01v8_lvt XM3 $side_x $equalizer_y $equalizer
+        draw::via1 $inner $::latch_restore::bl_y
+        set eq_gate [expr {$equalizer_y + [dict get $equalizer w] / 2.0 + 0.275}]
+        draw::hline locali [expr {$equalizer_pad - 0.085}] $side_x $eq_gate 0.17
+        draw::mcon $equalizer_pad $eq_gate
     }
-    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
-proc preq_drive::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
+# CONTROL RISERS
+# PRE, EQ and the precharge levels enter from the top edge through the
+# corridors beside the hub, each riser on its own. Horizontal runs are on
+# metal2 and risers on metal1, so that they cross freely.
+namespace eval preq_drive {
+    variable pre_y 5.4
+    variable pre_drop 4.6            ;# PRE down the BLB side to the SN precharge switch
+    variable vblp_c_x 7.3
 }
 
-# Left-edge met2 stub with its via1 down to met1
-proc preq_drive::stub {name y left length via_x {height 0.4}} {
-    set half [expr {$height / 2.0}]
-    pin $name metal2 $left [expr {$y - $half}] [expr {$left + $length}] [expr {$y + $half}]
-    via1 $via_x $y
-    return [list $name $y]
+proc preq_drive::risers {} {
+    variable side_x
+    variable equalizer
+    variable precharge
+    variable equalizer_y
+    variable precharge_y
+    variable equalizer_pad
+    variable precharge_pad
+    variable rail_precharge_x
+    variable rail_precharge_y
+    variable pre_y
+    variable pre_drop
+    variable switch_y
+    set draw::mirror 1
+    set top [trim_array::top_edge]
+    set eq_gate [expr {$equalizer_y + [dict get $equalizer w] / 2.0 + 0.275}]
+    set pre_gate [expr {$precharge_y + [dict get $precharge w] / 2.0 + 0.275}]
+    set strip_top [expr {$precharge_y + [dict get $precharge w] / 2.0}]
+
+    # PRE: port riser on the BL side, across on metal2, down the BLB side
+    draw::vline metal1 -$precharge_pad $pre_gate $top 0.2
+    draw::via1 -$precharge_pad $pre_y
+    draw::hline metal2 -$precharge_pad $pre_drop $pre_y 0.2
+    set rail_gate [expr {$rail_precharge_y + 0.485}]
+    draw::mcon $rail_precharge_x $rail_gate
+    draw::vline metal1 $rail_precharge_x $rail_gate $pre_y 0.23
+    draw::via1 $rail_precharge_x $pre_y
+    draw::via1 $pre_drop $pre_y
+    draw::hline metal1 $precharge_pad $pre_drop $pre_gate 0.23
+    set switch_gate [expr {$switch_y - 0.485}]
+    draw::vline metal1 $pre_drop $switch_gate $pre_y 0.2
+    draw::hline metal1 $pre_drop 4.92 $switch_gate 0.23
+
+    # EQ: one riser from the equalizer
+    draw::vline metal1 $equalizer_pad $eq_gate $top 0.14
+
+    # Precharge levels: VBLP_T straight up the BL-side corridor, VBLP_C over
+    # to the column gap on metal2, clear of the EQ and RSTB risers
+    variable vblp_c_x
+    set inner [expr {$side_x - 0.22}]
+    draw::vline metal1 -$inner $strip_top $top 0.23
+    set track_y 3.55
+    draw::via1 $inner $track_y
+    draw::hline metal2 $inner $vblp_c_x $track_y 0.2
+    draw::vline metal2 $vblp_c_x $track_y $top 0.2
 }
 
-proc preq_drive::open_cell {name} {
+proc draw_preq_drive {} {
     set previous [cellname list self]
-    load $name
-    box values 0 0 0 0
-    return $previous
-}
+    draw::open_cell preq_drive
 
-proc preq_drive::close_cell {previous} {
-    select clear
+    preq_drive::side 1
+    preq_drive::side -1
+    set draw::mirror 1
+
+    # SP precharge, drain down to SP through the cut in the VDD tap, source
+    # over to the BL precharge source on metal2
+    variable ::preq_drive::rail_precharge
+    variable ::preq_drive::rail_precharge_x
+    variable ::preq_drive::rail_precharge_y
+    variable ::preq_drive::side_x
+    draw::mos nfet_01v8_lvt XM5 $rail_precharge_x $rail_precharge_y $rail_precharge
+    set inward [expr {$rail_precharge_x < 0 ? 0.22 : -0.22}]
+    set drain [expr {$rail_precharge_x + $inward}]
+    draw::vline metal1 $drain $::latch_restore::sp_y $rail_precharge_y 0.23
+    set source [expr {$rail_precharge_x - $inward}]
+    set track_y 3.55
+    draw::vline locali $source [expr {$track_y - 0.085}] $rail_precharge_y 0.17
+    draw::mcon $source $track_y
+    draw::via1 $source $track_y
+    draw::via1 [expr {-$side_x + 0.22}] $track_y
+    draw::hline metal2 [expr {-$side_x + 0.22}] $source $track_y 0.2
+
+    preq_drive::risers
+    set bias_y [draw_drive]
+
     if {$previous ne ""} {
-        catch {load $previous}
+        load $previous
     }
+    return $bias_y
 }
 
-# PRECHARGE AND EQUALIZE
-
-# One phase inverter in the left column: input tab on the left, output on the
-# right contact, output brought up to met2 at y_output.
-proc preq_drive::phase_inverter {suffix x y_n y_p w_p y_gate y_output} {
-    device nfet_01v8 XN$suffix $x $y_n {w 0.42 l 0.15}
-    device pfet_01v8 XP$suffix $x $y_p [list w $w_p l 0.15]
-    set pad_p [expr {$y_p - $w_p / 2.0 - 0.32}]
-    vline locali $x [expr {$y_n + 0.4}] [expr {$pad_p + 0.085}] 0.17
-    hline locali [expr {$x - 0.685}] $x $y_gate 0.17
-    stack [expr {$x - 0.6}] $y_gate
-    strip [expr {$x + 0.22}] [expr {$y_n - 0.21}] [expr {$y_p + $w_p / 2.0}]
-    via1 [expr {$x + 0.22}] $y_output
+# SENSE CURRENT DRIVE
+# Right of the sense amplifier, in the capm-free bands just below and above
+# the channel. The mirror legs are 1 um fingers in two rows, D2 pairs around a
+# three-finger D1, with a dummy finger at each end. The upper row is the lower
+# one turned end for end, so both legs share the centroid. Each row's gates
+# lie between the D1 strap on the far side and the D2 strap on the channel side.
+namespace eval preq_drive {
+    variable mirror_unit {w 1 l 1 viagate 0}
+    variable mirror_row_y 4.3
+    variable mirror_x0 13.6           ;# clears the bit 2 link of the BLB bank at 25.37
+    variable mirror_rows {
+        A {D2 SDS D2 SDS D1 SDSD D2 SDS D2 SDS D2 SDS}
+        B {D2 SDS D2 SDS D2 SDS D1 DSDS D2 SDS D2 SDS}
+    }
+    variable strip_pitch 1.29
+    variable strip_gap 0.8            ;# drain strip next to a separate diffusion
+    variable crossing_pair 4          ;# D2 drain that crosses the channel, in a column gap
+    variable switch {w 1 l 0.15 nf 1 viagate 0}
+    variable rail_switch {w 0.42 l 0.15 nf 1 viagate 0}
+    variable diode {w 2 l 0.5 nf 1 viagate 0}
+    variable gate_cap {w 0.42 l 0.15 nf 1 viagate 0}
+    variable switch_y -4.2
+    variable bias_x 29.2
+    variable se_y -10.03              ;# side exits in the plate-free strips between unit rows
+    variable se2_y -5.0
 }
 
-proc draw_preq {} {
-    namespace path ::preq_drive
-    set previous [open_cell preq]
+# One mirror row; sign -1 below the channel, 1 above
+proc preq_drive::mirror_row {sign} {
+    variable mirror_unit
+    variable mirror_row_y
+    variable mirror_x0
+    variable mirror_rows
+    variable strip_pitch
+    variable strip_gap
+    variable bias_x
+    set y [expr {$sign * $mirror_row_y}]
+    set half [expr {[dict get $mirror_unit w] / 2.0}]
+    set contacts [expr {$sign == -1 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set far_contacts [expr {$sign == -1 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set inner [expr {$y - $sign * $half}]       ;# channel-side diffusion edge
+    set outer [expr {$y + $sign * $half}]
+    set gate [expr {$inner - $sign * 0.275}]
+    set d2_y [expr {$inner - $sign * 0.75}]
+    set rail_y [expr {$outer + $sign * 0.7}]
+    set row [expr {$sign == -1 ? "A" : "B"}]
 
-    set left -7.0
-    set stub_length 1.2
-    set via_x -6.1
-    set height 17.4
-    set rail_left -6.8
-    set rail_right 4.8
-
-    # Bitline tracks
-    pin BL metal2 -2.2 0 -1.8 $height
-    pin BLB metal2 1.8 0 2.2 $height
-
-    # Bitline devices, mirrored about x = 0
-    set y_kick_pre 8.7
-    set y_kick_eq 10.9
-    set y_equalize 13.2
-    set y_precharge 13.5
-    set y_rail 14.0
-    foreach side {-1 1} suffix {{10 6 1} {11 7 2}} {
-        lassign $suffix pre_kick eq_kick precharge
-        set x [expr {$side * 2.0}]
-        device nfet_01v8_lvt XM$pre_kick $x $y_kick_pre {w 1.6 l 0.15 topc 0}
-        device nfet_01v8_lvt XM$eq_kick $x $y_kick_eq {w 1 l 0.15 topc 0}
-        device nfet_01v8_lvt XM$precharge [expr {$side * 2.22}] $y_precharge {w 2 l 0.15}
-    }
-    device nfet_01v8_lvt XM3 0 $y_equalize {w 2 l 0.15 topc 0}
-    device nfet_01v8_lvt XM5 -3.3 $y_rail {w 1 l 0.15}
-
-    # Supplies
-    set y_vss 1.45
-    set y_vdd 6.855
-    tap p $rail_left $rail_right $y_vss
-    hline metal1 $rail_left $rail_right $y_vss 0.8
-    rect nwell -5.6 3.7 -2.85 7.3
-    tap n -5.3 -3.1 $y_vdd
-    hline metal1 $rail_left $rail_right $y_vdd 0.8
-
-    # Phase inverters for EQ and PRE
-    set x_eq_inverter -4.9
-    set x_pre_inverter -3.6
-    set y_inverter_n 2.6
-    set y_inverter_p 5.2
-    set y_gate 3.56
-    phase_inverter 8 $x_eq_inverter $y_inverter_n $y_inverter_p 1.68 $y_gate 5.0
-    phase_inverter 9 $x_pre_inverter $y_inverter_n $y_inverter_p 0.84 $y_gate 5.2
-    foreach x [list $x_eq_inverter $x_pre_inverter] {
-        strip [expr {$x - 0.22}] $y_vss $y_inverter_n
-        strip [expr {$x - 0.22}] $y_inverter_p $y_vdd
-    }
-
-    # Kick devices tie both diffusions to their bitline
-    foreach side {-1 1} {
-        foreach y [list $y_kick_pre $y_kick_eq] {
-            via1 [expr {$side * 2.0 - 0.22}] $y
-            via1 [expr {$side * 2.0 + 0.22}] $y
+    # Fingers from the left; neighbours share a strip only where both are sources
+    set cursor [expr {$mirror_x0 - $strip_pitch}]
+    set sources {}
+    set d1_drains {}
+    set d2_drains {}
+    set k 0
+    foreach {leg strips} [dict get $mirror_rows $row] {
+        set fingers [expr {[string length $strips] - 1}]
+        if {[string index $strips 0] eq "D"} {
+            set cursor [expr {$cursor + $strip_gap}]
         }
-    }
-
-    # Second PRE kick pair below, in parallel with the first, so the pair reaches w=2.6 in all
-    set y_kick_low 4.0
-    foreach side {-1 1} name {XM12 XM13} {
-        device nfet_01v8_lvt $name [expr {$side * 2.0}] $y_kick_low {w 1 l 0.15}
-        via1 [expr {$side * 2.0 - 0.22}] $y_kick_low
-        via1 [expr {$side * 2.0 + 0.22}] $y_kick_low
-    }
-
-    # PRED and EQD across both bitlines, on the lower poly contacts
-    set x_pred [expr {$x_pre_inverter + 0.22}]
-    set x_eqd [expr {$x_eq_inverter + 0.22}]
-    set y_pred [expr {$y_kick_pre - 1.075}]
-    set y_eqd [expr {$y_kick_eq - 0.775}]
-    hline locali [expr {$x_pred - 0.085}] 2.085 $y_pred 0.17
-    set y_pred_low [expr {$y_kick_low - 0.775}]
-    hline metal1 $x_pred -2.75 4.3 0.23
-    mcon -2.75 4.3
-    vline locali -2.75 $y_pred_low 4.385 0.17
-    hline locali -2.835 2.085 $y_pred_low 0.17
-    stack $x_pred $y_pred
-    vline metal2 $x_pred 5.2 $y_pred 0.26
-    hline locali [expr {$x_eqd - 0.085}] 2.085 $y_eqd 0.17
-    stack $x_eqd $y_eqd
-    vline metal2 $x_eqd 5.0 $y_eqd 0.26
-
-    # EQ from the left edge to the equalizer gate and its inverter
-    set y_eq [expr {$y_equalize - 1.275}]
-    hline metal1 [expr {$via_x - 0.145}] 2.6 $y_eq 0.23
-    mcon 0 $y_eq
-    set x_eq_input [expr {$x_eq_inverter - 0.6}]
-    via1 $x_eq_input $y_eq
-    vline metal2 $x_eq_input $y_gate $y_eq 0.26
-
-    # Equalizer and precharge drains on the bitlines
-    set y_bar 12.76
-    foreach side {-1 1} {
-        via1 [expr {$side * 2.0}] $y_precharge
-        hline metal1 [expr {$side * 2.0}] [expr {$side * 0.22}] $y_bar 0.3
-    }
-
-    # PRE on the upper poly contacts and down to its inverter
-    set y_pre [expr {$y_precharge + 1.275}]
-    hline locali [expr {$via_x - 0.085}] 2.385 $y_pre 0.17
-    mcon $via_x $y_pre
-    set x_pre_input [expr {$x_pre_inverter - 0.6}]
-    stack $x_pre_input $y_pre
-    vline metal2 $x_pre_input $y_gate $y_pre 0.26
-
-    # Precharge levels
-    set y_vblp_t 15.8
-    set y_vblp_c 16.85
-    strip -2.44 $y_precharge $y_vblp_t
-    strip -3.08 $y_rail $y_vblp_t
-    hline metal1 [expr {$via_x - 0.145}] -2.325 $y_vblp_t 0.3
-    strip 2.44 $y_precharge $y_vblp_c
-    hline metal1 [expr {$via_x - 0.145}] 2.555 $y_vblp_c 0.3
-
-    # SP rail output
-    set y_sp 13.75
-    hline metal1 [expr {$via_x - 0.145}] -3.52 $y_sp 0.3
-
-    # STUBS
-    set stubs {}
-    lappend stubs [stub VSS $y_vss $left $stub_length $via_x 0.8]
-    lappend stubs [stub VDD $y_vdd $left $stub_length $via_x 0.8]
-    lappend stubs [stub EQ $y_eq $left $stub_length $via_x]
-    lappend stubs [stub SP $y_sp $left $stub_length $via_x]
-    lappend stubs [stub PRE $y_pre $left $stub_length $via_x]
-    lappend stubs [stub VBLP_T $y_vblp_t $left $stub_length $via_x]
-    lappend stubs [stub VBLP_C $y_vblp_c $left $stub_length $via_x]
-
-    close_cell $previous
-    return $stubs
-}
-
-# SENSE AMPLIFIER CURRENT DRIVE
-
-proc draw_sa_drive {} {
-    namespace path ::preq_drive
-    set previous [open_cell sa_drive]
-
-    set left -9.6
-    set stub_length 1.2
-    set via_x -8.7
-    set array_left -8.2
-    set array_right 8.2
-    set pitch 1.29
-
-    # MIRROR ARRAY
-    # Three rows of twelve w=1 l=1 fingers. Each drain contact serves two
-    # fingers, so a unit is a finger pair: D2 D2 D1 D2 D2 across every row,
-    # with a grounded dummy finger at each end.
-    set y_rows {2.9 5.3 8.15}
-    set y_rail_a 1.45
-    set y_rail_b 6.7
-    set y_channel_1 4.4
-    set y_channel_2 9.45
-    set row 0
-    foreach y $y_rows {
-        incr row
-        device nfet_01v8 XMIRROR$row 0 $y {w 1 l 1 nf 12}
-    }
-    foreach y [list $y_rail_a $y_rail_b] {
-        tap p $array_left $array_right $y
-        hline metal1 $array_left $array_right $y 0.5
-    }
-
-    # Drain and source strips to their channels
-    set drain_targets [list $y_channel_1 $y_channel_1 $y_channel_2]
-    set source_targets [list $y_rail_a $y_rail_b $y_rail_b]
-    foreach y $y_rows drain_y $drain_targets source_y $source_targets {
-        for {set contact 0} {$contact <= 12} {incr contact} {
-            set x [expr {($contact - 6) * $pitch}]
-            if {$contact == 6} {
-                via1 $x $y
-            } elseif {$contact % 2 == 0 && $contact != 0 && $contact != 12} {
-                strip $x $y $drain_y
+        set x [expr {$cursor + $strip_pitch * $fingers / 2.0}]
+        draw::mos nfet_01v8 XM${leg}${row}$k $x $y [dict merge $mirror_unit [list nf $fingers] $contacts]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set strip [expr {$cursor + $strip_pitch * $i}]
+            if {[string index $strips $i] eq "S"} {
+                lappend sources $strip
+            } elseif {$leg eq "D2"} {
+                lappend d2_drains $strip
             } else {
-                strip $x $y $source_y
+                lappend d1_drains $strip
             }
         }
-    }
-    hline metal1 [expr {-4 * $pitch - 0.115}] [expr {4 * $pitch + 0.115}] $y_channel_1 0.3
-    hline metal1 -7.595 [expr {4 * $pitch + 0.115}] $y_channel_2 0.3
-
-    # Gates, NBIAS on the upper contacts, dummies on the lower
-    set finger_2 [expr {-4.5 * $pitch}]
-    foreach y $y_rows {
-        set y_top [expr {$y + 0.775}]
-        set y_bottom [expr {$y - 0.775}]
-        hline locali [expr {$finger_2 - 0.42}] [expr {-$finger_2 + 0.42}] $y_top 0.17
-        stack -0.75 $y_top
-        stack 0.75 $y_top
-        foreach side {-1 1} {
-            set edge [expr {$side * 6 * $pitch}]
-            set x1 [expr {$edge + $side * 0.085}]
-            set x2 [expr {$edge - $side * 0.34}]
-            rect locali [expr {min($x1, $x2)}] [expr {$y_bottom - 0.085}] \
-                [expr {max($x1, $x2)}] [expr {$y_bottom + 0.085}]
-            vline locali $edge [expr {$y_bottom - 0.085}] [expr {$y - 0.44}] 0.17
+        set cursor [expr {$cursor + $strip_pitch * $fingers}]
+        if {[string index $strips end] eq "D"} {
+            set cursor [expr {$cursor + $strip_gap}]
         }
+        incr k
+    }
+    set x_first [expr {$mirror_x0 - $strip_pitch - 0.645}]
+    set x_last [expr {$cursor + 0.645}]
+    draw::mos nfet_01v8 XMD${row}0 $x_first $y [dict merge $mirror_unit {nf 1} $contacts]
+    draw::mos nfet_01v8 XMD${row}1 $x_last $y [dict merge $mirror_unit {nf 1} $far_contacts]
+
+    foreach x $d2_drains {
+        draw::rect metal1 [expr {$x - 0.115}] $inner [expr {$x + 0.115}] [expr {$d2_y - $sign * 0.1}]
+    }
+    foreach x $d1_drains {
+        draw::rect metal1 [expr {$x - 0.115}] $outer [expr {$x + 0.115}] [expr {$rail_y + $sign * 0.1}]
+    }
+    foreach x [lsort -unique -real $sources] {
+        draw::via1 $x $y
     }
 
-    # Vertical met2, kept clear of the bitline tracks
-    set y_nbias 0.2
-    set y_top_gate [expr {[lindex $y_rows 2] + 0.775}]
-    foreach x {-0.75 0.75} {
-        via1 $x $y_nbias
-        vline metal2 $x $y_nbias $y_top_gate 0.26
+    # NBIAS along the gates, D2 on the channel side, VSS over the row
+    draw::hline locali [expr {$mirror_x0 - 1.145}] [expr {$x_last - 0.645}] $gate 0.17
+    draw::mcon $bias_x $gate
+    set bias_y [expr {$gate - $sign * 0.35}]
+    draw::vline metal1 $bias_x $gate $bias_y 0.32
+    draw::via1 $bias_x $bias_y
+    # The D2 strap hops over the bit 2 link of the BLB bank on metal2
+    set link [expr {-[dict get $trim_array::high_link 2]}]
+    set hop_left [expr {$link - 0.47}]
+    set hop_right [expr {$link + 0.48}]
+    draw::hline metal1 [lindex $d2_drains 0] $hop_left $d2_y 0.2
+    draw::hline metal1 $hop_right [lindex $d2_drains end] $d2_y 0.2
+    foreach x [list $hop_left $hop_right] {
+        draw::via1 $x $d2_y
     }
-    hline metal1 [expr {$via_x - 0.13}] 2.6 $y_nbias 0.3
-    foreach x [list [expr {-4 * $pitch}] [expr {4 * $pitch}]] {
-        via1 $x $y_channel_1
-        via1 $x $y_channel_2
-        vline metal2 $x $y_channel_1 $y_channel_2 0.26
+    draw::hline metal2 $hop_left $hop_right $d2_y 0.2
+    draw::hline metal2 [expr {$x_first - 0.645}] [expr {$x_last + 0.645}] $y 0.32
+
+    # Dummy fingers, every terminal on VSS. The last one is contacted on the
+    # far side so that NBIAS can pass it.
+    set far_gate [expr {$outer + $sign * 0.275}]
+    foreach x [list $x_first $x_last] gate_y [list $gate $far_gate] edge [list $inner $outer] side {-1 1} {
+        foreach column [list [expr {$x - 0.645}] [expr {$x + 0.645}]] {
+            draw::via1 $column $y
+        }
+        set column [expr {$x + $side * 0.645}]
+        draw::rect locali [expr {$column - 0.085}] [expr {$gate_y - 0.085}] $x [expr {$gate_y + 0.085}]
+        draw::mcon $column $gate_y
+        draw::rect metal1 [expr {$column - 0.115}] $edge [expr {$column + 0.115}] $gate_y
     }
-    set y_diode 12.5
-    foreach x [list [expr {-3 * $pitch}] [expr {3 * $pitch}]] {
-        via1 $x $y_rail_a
-        via1 $x $y_rail_b
-        set top [expr {$x < 0 ? $y_diode : $y_rail_b}]
-        vline metal2 $x $y_rail_a $top 0.26
+
+    # Substrate tap beyond the last dummy
+    set tap_x [expr {$x_last + 1.3}]
+    set tap_half [expr {$half - 0.04}]
+    draw::rect psd [expr {$tap_x - 0.205}] [expr {$y - $half}] [expr {$tap_x + 0.205}] [expr {$y + $half}]
+    draw::rect psc [expr {$tap_x - 0.085}] [expr {$y - $half + 0.12}] [expr {$tap_x + 0.085}] [expr {$y + $half - 0.12}]
+    draw::rect locali [expr {$tap_x - 0.085}] [expr {$y - $tap_half}] [expr {$tap_x + 0.085}] [expr {$y + $tap_half}]
+    draw::rect viali [expr {$tap_x - 0.085}] [expr {$y - $half + 0.12}] [expr {$tap_x + 0.085}] [expr {$y + $half - 0.12}]
+    draw::rect metal1 [expr {$tap_x - 0.145}] [expr {$y - $tap_half}] [expr {$tap_x + 0.145}] [expr {$y + $tap_half}]
+    draw::via1 $tap_x $y
+    draw::hline metal2 [expr {$x_last + 0.645}] $tap_x $y 0.32
+    return [list $d1_drains $d2_drains $d2_y $bias_y $rail_y $x_last]
+}
+
+proc draw_drive {} {
+    namespace path ::preq_drive
+    variable ::preq_drive::switch
+    variable ::preq_drive::rail_switch
+    variable ::preq_drive::diode
+    variable ::preq_drive::gate_cap
+    variable ::preq_drive::switch_y
+    variable ::preq_drive::mirror_x0
+    variable ::preq_drive::crossing_pair
+    variable ::preq_drive::bias_x
+    set draw::mirror 1
+    lassign [preq_drive::mirror_row -1] d1_below d2_drains d2_below bias_below rail_below
+    lassign [preq_drive::mirror_row 1] d1_above d2_drains d2_above bias_above rail_above x_last
+
+    # Switches beside the sense amplifier: XS5 D5 | XD5 | SN XS1 D1 | D2 XS2 SN
+    set y $switch_y
+    draw::mos nfet_01v8 XS5 5.4 $y [dict merge $rail_switch {topc 0 botc 1}]
+    draw::mos nfet_01v8_lvt XD5 6.6 $y [dict merge $diode {topc 0 botc 1}]
+    draw::mos nfet_01v8 XS1 7.8 $y [dict merge $switch {topc 0 botc 1}]
+    draw::mos nfet_01v8 XS2 8.9 $y [dict merge $switch {topc 0 botc 1}]
+
+    # SN over the switches to the latch sources
+    set sn_y -3.5
+    foreach x {5.18 7.58 9.12} bottom [list [expr {$y + 0.21}] [expr {$y + 0.5}] [expr {$y + 0.5}]] {
+        draw::rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $sn_y
+        draw::via1 $x $sn_y
     }
-    set y_switch 10.4
-    vline metal2 0 [lindex $y_rows 0] $y_switch 0.26
+    draw::via1 1.0 $sn_y
+    draw::hline metal2 1.0 9.12 $sn_y 0.2
 
-    # SWITCHES
-    # XS2 and XS1 share the SN diffusion: D2 SN D1 from left to right.
-    set x_sn -7.0
-    device nfet_01v8 XS12 $x_sn $y_switch {w 1 l 0.15 nf 2}
-    device nfet_01v8 XS5 [expr {$x_sn + 0.22}] $y_diode {w 0.42 l 0.15}
-    device nfet_01v8_lvt XD5 -4.265 $y_diode {w 2 l 0.5}
-    strip [expr {$x_sn - 0.48}] $y_switch $y_channel_2
-    set x_d1 [expr {$x_sn + 0.48}]
-    hline metal1 [expr {$x_d1 - 0.115}] 0.13 $y_switch 0.3
-    via1 0 $y_switch
-    strip $x_sn $y_switch $y_diode
+    # D5: XS5 to the diode, gate on its drain
+    draw::hline metal1 5.62 6.205 $y 0.2
+    draw::hline locali 6.205 6.6 [expr {$y - 1.275}] 0.17
+    draw::mcon 6.205 [expr {$y - 1.275}]
+    draw::rect metal1 6.09 [expr {$y - 1.275}] 6.32 [expr {$y - 1.0}]
 
-    # Gate lines to the left edge
-    set y_se2 [expr {$y_switch - 0.775}]
-    set y_se [expr {$y_switch + 0.775}]
-    hline locali [expr {$via_x - 0.085}] [expr {$x_sn - 0.155}] $y_se2 0.17
-    mcon $via_x $y_se2
-    hline locali [expr {$via_x - 0.085}] [expr {$x_sn + 0.325}] $y_se 0.17
-    mcon $via_x $y_se
-    set y_pre_pad [expr {$y_diode + 0.485}]
-    set y_pre 13.2
-    hline locali [expr {$via_x - 0.085}] [expr {$x_sn + 0.305}] $y_pre_pad 0.17
-    vline locali $via_x [expr {$y_pre_pad - 0.085}] [expr {$y_pre + 0.085}] 0.17
-    mcon $via_x $y_pre
+    # VSS: diode source, substrate tap, the mirror row and the latch tap
+    set vss_y -4.45
+    set tap_x 9.95
+    draw::rect psd [expr {$tap_x - 0.205}] [expr {$y - 0.75}] [expr {$tap_x + 0.205}] [expr {$y + 0.75}]
+    draw::rect psc [expr {$tap_x - 0.085}] [expr {$y - 0.63}] [expr {$tap_x + 0.085}] [expr {$y + 0.63}]
+    draw::rect locali [expr {$tap_x - 0.085}] [expr {$y - 0.71}] [expr {$tap_x + 0.085}] [expr {$y + 0.71}]
+    draw::rect viali [expr {$tap_x - 0.085}] [expr {$y - 0.63}] [expr {$tap_x + 0.085}] [expr {$y + 0.63}]
+    draw::rect metal1 [expr {$tap_x - 0.145}] [expr {$y - 0.7}] [expr {$tap_x + 0.145}] [expr {$y + 0.7}]
+    foreach x [list 6.995 $tap_x] {
+        draw::via1 $x $vss_y
+    }
+    draw::via1 3.1 $latch_restore::tap_vss_y
+    draw::vline metal2 3.1 $vss_y $latch_restore::tap_vss_y 0.2
+    draw::hline metal2 3.0 [expr {$mirror_x0 - 2.58}] $vss_y 0.2
+    draw::vline metal2 [expr {$mirror_x0 - 2.58}] [expr {-$::preq_drive::mirror_row_y}] $vss_y 0.32
 
-    # Diode XD5 and its switch
-    hline metal1 [expr {$x_sn + 0.44}] -4.66 $y_diode 0.3
-    rect locali -4.745 [expr {$y_diode + 0.85}] -4.4 [expr {$y_diode + 1.36}]
-    via1 [expr {-3 * $pitch}] $y_diode
+    # D2: switch to the channel-side strap below; the middle D2 drain crosses the channel
+    draw::rect metal1 8.565 [expr {$y + 0.5}] 8.795 [expr {$d2_below + 0.1}]
+    draw::hline metal1 8.565 $mirror_x0 $d2_below 0.2
+    draw::vline metal1 [lindex $d2_drains $crossing_pair] $d2_below $d2_above 0.23
 
-    # D1 gate capacitor
-    set y_cap 12.4
-    set y_well_tap 14.3
-    set y_vdd 15.4
-    device pfet_01v8 XCD1 0 $y_cap {w 1 l 1}
-    strip 0 $y_switch [expr {$y_cap - 0.82}]
-    mcon 0 [expr {$y_cap - 0.82}]
-    rect nwell -1.3 11.3 1.3 14.75
-    tap n -0.9 0.9 $y_well_tap
-    rect metal1 -0.9 [expr {$y_well_tap - 0.115}] 0.9 $y_vdd
+    # D1: far-side straps of both rows, joined in the column gap beside the switches
+    set d1_zone 8.2
+    draw::rect metal1 7.905 [expr {$y - 0.5}] 8.135 [expr {$rail_below + 0.1}]
+    draw::hline metal1 7.905 [lindex $d1_below end] $rail_below 0.2
+    draw::vline metal1 $d1_zone $rail_below $rail_above 0.23
+    draw::hline metal1 6.1 [lindex $d1_above end] $rail_above 0.2
 
-    # VDD rail along the top edge, so the cell boundary is metal only
-    hline metal1 [expr {$via_x - 0.13}] 2.6 $y_vdd 0.8
-    strip -0.645 $y_cap $y_vdd
-    strip 0.645 $y_cap $y_vdd
+    # D1 gate capacitor, on VDD, with its own well tap
+    set cap_y 4.3
+    draw::mos pfet_01v8 XCD1 6.2 $cap_y [dict merge $gate_cap {topc 1 botc 0}]
+    draw::rect nwell 4.95 3.3 7.85 5.75
+    draw::rect nsd 7.27 3.8 7.67 4.8
+    draw::rect nsc 7.385 3.92 7.555 4.68
+    draw::rect locali 7.385 3.84 7.555 4.76
+    draw::rect viali 7.385 3.92 7.555 4.68
+    draw::rect metal1 7.325 3.85 7.615 4.75
+    set cap_gate [expr {$cap_y + [dict get $gate_cap w] / 2.0 + 0.275}]
+    draw::mcon 6.2 $cap_gate
+    draw::rect metal1 6.085 $cap_gate 6.315 $rail_above
+    set vdd_y $latch_restore::tap_vdd_y
+    draw::rect metal1 5.865 $vdd_y 6.535 $cap_y
+    foreach x {6.2 7.47} {
+        draw::rect metal1 [expr {$x - 0.115}] $vdd_y [expr {$x + 0.115}] $cap_y
+        draw::via1 $x $vdd_y
+    }
+    draw::via1 2.0 $vdd_y
+    draw::hline metal2 2.0 7.47 $vdd_y 0.2
 
-    # STUBS
-    set stubs {}
-    lappend stubs [stub NBIAS $y_nbias $left $stub_length $via_x]
-    lappend stubs [stub VSS $y_rail_a $left $stub_length $via_x 0.8]
-    hline metal1 [expr {$via_x - 0.13}] $array_left $y_rail_a 0.5
-    lappend stubs [stub SE2 $y_se2 $left $stub_length $via_x]
-    lappend stubs [stub SE $y_se $left $stub_length $via_x]
-    set y_sn 12.2
-    lappend stubs [stub SN $y_sn $left [expr {$x_sn + 0.13 - $left}] $x_sn]
-    lappend stubs [stub PRE $y_pre $left $stub_length $via_x]
-    lappend stubs [stub VDD $y_vdd $left $stub_length $via_x 0.8]
+    # Both rows to the ring for VSS
+    set ring_x [expr {[trim_array::half_width] - 1.2}]
+    foreach sign {-1 1} {
+        set row_y [expr {$sign * $::preq_drive::mirror_row_y}]
+        draw::hline metal2 $x_last $ring_x $row_y 0.32
+        draw::via2 $ring_x $row_y
+    }
 
-    close_cell $previous
-    return $stubs
+    # Gate pads: PRE from the side, SE and SE2 below their switches
+    draw::hline locali 4.9 5.4 [expr {$y - 0.485}] 0.17
+    draw::mcon 4.92 [expr {$y - 0.485}]
+    set gate_y [expr {$y - 0.775}]
+    foreach gate {7.8 8.9} pad {7.6 9.1} end {7.515 9.185} pad_y {-5.45 -5.0} {
+        draw::hline locali $gate $end $gate_y 0.17
+        draw::vline locali $pad $pad_y $gate_y 0.17
+        draw::mcon $pad $pad_y
+    }
+    draw::via1 9.1 -5.0
+
+    # SE and SE2 leave at the side in two plate-free strips: SE2 straight
+    # under the mirror row, SE down the column gap on metal1 across the trim
+    # inputs. NBIAS leaves beside the mirror row.
+    set edge [trim_array::half_width]
+    draw::vline metal1 7.6 $::preq_drive::se_y -5.45 0.23
+    draw::via1 7.6 $::preq_drive::se_y
+    draw::hline metal2 7.6 $edge $::preq_drive::se_y 0.2
+    draw::hline metal2 9.1 $edge $::preq_drive::se2_y 0.2
+    draw::hline metal2 $bias_x $edge $bias_below 0.2
+
+    # NBIAS across the channel in the column gap
+    draw::vline metal2 $bias_x $bias_below $bias_above 0.2
+    return $bias_below
 }

@@ -1,162 +1,193 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root layout trim_array.tcl]
-source [file join $root layout preq_drive.tcl]
-source [file join $root layout latch_restore.tcl]
 
-namespace eval sense_core {
-    variable gap 2.0              ;# between stacked blocks
-    variable bitline_x 2.0        ;# BL at -x, BLB at +x in every block
-    variable bitline_width 0.4
-    variable track_pitch 1.4      ;# vertical metal3 bus, left of the stack
-    variable track_width 0.6
-    variable supply_width 1.2
+# DRAWING HELPERS
+# Every block draws through these, in um, with x mirrored when mirror is -1.
+namespace eval draw {
+    variable mirror 1
+    variable channel_centre
+    array set channel_centre {}
 }
 
-proc sense_core::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+proc draw::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
-proc sense_core::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+proc draw::rect {layer x1 y1 x2 y2} {
+    variable mirror
+    set xa [expr {$mirror * $x1}]
+    set xb [expr {$mirror * $x2}]
+    box values [um [expr {min($xa, $xb)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($xa, $xb)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc sense_core::via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc draw::clear {layers x1 y1 x2 y2} {
+    variable mirror
+    set xa [expr {$mirror * $x1}]
+    set xb [expr {$mirror * $x2}]
+    box values [um [expr {min($xa, $xb)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($xa, $xb)}]] [um [expr {max($y1, $y2)}]]
+    foreach layer $layers {
+        erase $layer
+    }
 }
 
-# bounding box of a drawn block in um
-proc sense_core::bounds {cell} {
-    load $cell
-    select top cell
-    set box [box values]
-    return [lmap value $box {magic::i2u $value}]
+proc draw::centred {layer x y half_width half_height} {
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-proc sense_core::place {cell name y_bottom} {
-    set bounds [bounds $cell]
-    load sense_core
-    set left [lindex $bounds 0]
-    box values [um $left] [um $y_bottom] [um $left] [um $y_bottom]
-    getcell $cell
+proc draw::hline {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc draw::vline {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# li to metal1
+proc draw::mcon {x y} {
+    centred locali $x $y 0.085 0.085
+    centred viali $x $y 0.085 0.085
+    centred metal1 $x $y 0.145 0.115
+}
+
+proc draw::via1 {x y} {
+    centred metal1 $x $y 0.16 0.16
+    centred via1 $x $y 0.13 0.13
+    centred metal2 $x $y 0.16 0.16
+}
+
+# Magic cuts a via2 or via3 only where the drawn contact holds a whole cut
+# with its border, 0.28 and 0.32 um.
+proc draw::via2 {x y} {
+    centred metal2 $x $y 0.14 0.185
+    centred via2 $x $y 0.14 0.14
+    centred metal3 $x $y 0.165 0.165
+}
+
+proc draw::via3 {x y} {
+    centred metal3 $x $y 0.16 0.16
+    centred via3 $x $y 0.16 0.16
+    centred metal4 $x $y 0.165 0.165
+}
+
+proc draw::label_pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# A kit device placed with the centre of its channels on (x, y), in one of
+# Magic's orientations (90 turns the top gate contact to the right). The
+# generator centres its outline rather than the channel, so the offset is read
+# back from the drawn cell once for each parameter set.
+proc draw::mos {device name x y parameters {orientation 0}} {
+    variable mirror
+    variable channel_centre
+    set all [dict merge [sky130::sky130_fd_pr__${device}_defaults] {guard 0} $parameters]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$all
+    set definition [instance list celldef $name]
+    select cell $name
+    delete
+    if {![info exists channel_centre($definition)]} {
+        set parent [cellname list self]
+        load $definition
+        box values -50um -50um 50um 50um
+        select area nmos,pmos,nmoslvt,pmoslvt
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $parent
+        set channel_centre($definition) [list [magic::i2u [expr {($x1 + $x2) / 2.0}]] \
+            [magic::i2u [expr {($y1 + $y2) / 2.0}]]]
+    }
+    lassign $channel_centre($definition) dx dy
+    if {$mirror == -1} {
+        set orientation [dict get {0 h h 0 90 270 270 90 180 v v 180} $orientation]
+    }
+    box values [um [expr {$mirror * $x}]] [um $y] [um [expr {$mirror * $x}]] [um $y]
+    getcell $definition $orientation child [um $dx] [um $dy]
     identify $name
     select clear
-    set y_origin [expr {$y_bottom - [lindex $bounds 1]}]
-    return [list $y_origin $left [expr {$y_origin + [lindex $bounds 3]}]]
 }
 
-# DRAW THE BLOCKS
-set stubs(trim_array) [draw_trim_array]
-set stubs(sa_drive) [draw_sa_drive]
-set stubs(sa_latch) [draw_sa_latch]
-set stubs(sa_restore) [draw_sa_restore]
-set stubs(preq) [draw_preq]
-
-load sense_core
-box values -200um -200um 400um 400um
-select area
-delete
-select clear
-
-# STACK
-# Bottom to top, so the latch sits between its drive (SN) and its restore, and precharge faces the array.
-set y 0.0
-foreach cell {trim_array sa_drive sa_latch sa_restore preq} {
-    lassign [sense_core::place $cell x_$cell $y] origin($cell) left($cell) top($cell)
-    set y [expr {$top($cell) + $sense_core::gap}]
-}
-set stack_top $top(preq)
-set stack_left [tcl::mathfunc::min {*}[lmap cell [array names left] {set left($cell)}]]
-
-# BITLINES
-# One metal2 run each, from the trim array's top through every block, mirrored about x = 0.
-set half [expr {$sense_core::bitline_width / 2.0}]
-foreach {net x_line} [list BL [expr {-$sense_core::bitline_x}] BLB $sense_core::bitline_x] {
-    sense_core::rect metal2 [expr {$x_line - $half}] [expr {$top(trim_array) - 1.0}] [expr {$x_line + $half}] $stack_top
-    box values [sense_core::um [expr {$x_line - $half}]] [sense_core::um [expr {$stack_top - 0.4}]] \
-        [sense_core::um [expr {$x_line + $half}]] [sense_core::um $stack_top]
-    label $net n metal2
-    port make
-}
-
-# LOCAL NETS
-# SN joins the drive to the latch and SP the restore to precharge, each by a short metal3 jog left
-# of the two blocks, so neither runs down the bus.
-proc sense_core::stub_y {cell net} {
-    upvar ::stubs stubs ::origin origin
-    foreach stub $stubs($cell) {
-        if {[lindex $stub 0] eq $net} {
-            return [expr {$origin($cell) + [lindex $stub 1]}]
-        }
+# One MIM unit by its metal3 outline. Facing names the side of its bottom-plate
+# contact, so the top-plate contact sits on the other side.
+proc draw::mim {name x_left y_bottom facing parameters} {
+    variable mirror
+    set all [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $parameters]
+    if {$mirror == -1} {
+        set x_left [expr {-($x_left + 3.86)}]
+        set facing [expr {$facing eq "east" ? "west" : "east"}]
     }
-    error "$cell has no stub $net"
-}
-
-foreach {net lower upper} {SN sa_drive sa_latch SP sa_restore preq} {
-    set x_jog [expr {min($left($lower), $left($upper)) - 0.6}]
-    set y_lower [sense_core::stub_y $lower $net]
-    set y_upper [sense_core::stub_y $upper $net]
-    sense_core::rect metal2 $x_jog [expr {$y_lower - 0.2}] $left($lower) [expr {$y_lower + 0.2}]
-    sense_core::rect metal2 $x_jog [expr {$y_upper - 0.2}] $left($upper) [expr {$y_upper + 0.2}]
-    sense_core::via2 $x_jog $y_lower
-    sense_core::via2 $x_jog $y_upper
-    sense_core::rect metal3 [expr {$x_jog - 0.2}] $y_lower [expr {$x_jog + 0.2}] $y_upper
-    box values [sense_core::um [expr {$x_jog - 0.2}]] [sense_core::um $y_lower] \
-        [sense_core::um [expr {$x_jog + 0.2}]] [sense_core::um $y_upper]
-    label $net w metal3
-}
-
-# BUS
-# One metal3 track a port, left of the widest block. Each block's metal2 stub is carried left to its
-# track and dropped there by a via2.
-set ports {VSS VDD NBIAS PRE EQ VBLP_T VBLP_C SE SE2 RSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0}
-set x_track [expr {$stack_left - 1.5}]
-foreach net $ports {
-    set width [expr {$net in {VDD VSS} ? $sense_core::supply_width : $sense_core::track_width}]
-    set x_bus($net) [expr {$x_track - $width / 2.0}]
-    set x_track [expr {$x_track - $width - ($sense_core::track_pitch - $sense_core::track_width)}]
-    set reach($net) {}
-}
-foreach cell {trim_array sa_drive sa_latch sa_restore preq} {
-    foreach stub $stubs($cell) {
-        lassign $stub net y_local
-        if {$net in {SN SP}} continue
-        set y_stub [expr {$origin($cell) + $y_local}]
-        set height [expr {$net in {VDD VSS} ? 0.8 : 0.4}]
-        sense_core::rect metal2 [expr {$x_bus($net) - 0.3}] [expr {$y_stub - $height / 2.0}] \
-            $left($cell) [expr {$y_stub + $height / 2.0}]
-        sense_core::via2 $x_bus($net) $y_stub
-        lappend reach($net) $y_stub
+    box values [um $x_left] [um $y_bottom] [um $x_left] [um $y_bottom]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$all
+    if {$facing eq "west"} {
+        select cell $name
+        sideways
     }
-}
-foreach net $ports {
-    if {[llength $reach($net)] == 0} {
-        error "no block has a stub for $net"
-    }
-    set width [expr {$net in {VDD VSS} ? $sense_core::supply_width : $sense_core::track_width}]
-    set y_low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
-    sense_core::rect metal3 [expr {$x_bus($net) - $width / 2.0}] $y_low \
-        [expr {$x_bus($net) + $width / 2.0}] [expr {$stack_top + 1.0}]
-    box values [sense_core::um [expr {$x_bus($net) - $width / 2.0}]] [sense_core::um $stack_top] \
-        [sense_core::um [expr {$x_bus($net) + $width / 2.0}]] [sense_core::um [expr {$stack_top + 1.0}]]
-    label $net n metal3
-    port make
+    select clear
 }
 
-# PORT ORDER
-# The subcircuit's order, so the extracted netlist lines up with spice/sense_core.spice.
-set order {BL BLB PRE EQ VBLP_T VBLP_C SE SE2 RSTB NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS}
-set index 1
-foreach net $order {
-    port $net index $index
-    incr index
+proc draw::open_cell {name} {
+    load $name
+    box values -200um -200um 200um 200um
+    select area
+    delete
+    select clear
 }
+
+source [file join $root layout trim_array.tcl]
+source [file join $root layout latch_restore.tcl]
+source [file join $root layout preq_drive.tcl]
+
+# DRAW
+draw_trim_array
+draw_latch_restore
+set bias_y [draw_preq_drive]
 
 # OUTPUT
 file mkdir [file join $root build layout]
+load sense_core
+foreach block {trim_array sa_core preq_drive} {
+    box values 0 0 0 0
+    getcell $block child 0 0
+}
+
+# BUSES TO STRAPS
+# Each bus drops to its strap at the near end, clear of the array's capm.
+foreach side {1 -1} y [list $latch_restore::bl_y $latch_restore::blb_y] {
+    set draw::mirror $side
+    draw::rect metal4 -3.415 0 -3.085 $y
+    draw::via3 -3.25 $y
+    draw::via2 -3.25 $y
+    draw::centred metal3 -3.25 $y 0.25 0.25
+}
+set draw::mirror 1
+
+# PORTS
+set edge [trim_array::half_width]
+draw::label_pin BL metal4 -$edge -0.15 [expr {-$edge + 0.6}] 0.15
+draw::label_pin BLB metal4 [expr {$edge - 0.6}] -0.15 $edge 0.15
+draw::label_pin SE metal2 [expr {$edge - 0.6}] [expr {$preq_drive::se_y - 0.1}] $edge [expr {$preq_drive::se_y + 0.1}]
+draw::label_pin SE2 metal2 [expr {$edge - 0.6}] [expr {$preq_drive::se2_y - 0.1}] $edge [expr {$preq_drive::se2_y + 0.1}]
+draw::label_pin NBIAS metal2 [expr {$edge - 0.6}] [expr {$bias_y - 0.1}] $edge [expr {$bias_y + 0.1}]
+
+set top [trim_array::top_edge]
+set inner [expr {$preq_drive::side_x - 0.22}]
+foreach {name layer x width} [list PRE metal1 -$preq_drive::precharge_pad 0.2 VBLP_T metal1 -$inner 0.23 \
+        EQ metal1 $preq_drive::equalizer_pad 0.14 VBLP_C metal2 $preq_drive::vblp_c_x 0.2 \
+        RSTB metal1 $latch_restore::switch_x 0.23 VDD metal2 $latch_restore::vdd_x 0.2] {
+    draw::label_pin $name $layer [expr {$x - $width / 2.0}] [expr {$top - 0.6}] [expr {$x + $width / 2.0}] $top
+}
+
+draw::label_pin PRST metal2 [expr {$trim_array::prst_x - 0.1}] -$top [expr {$trim_array::prst_x + 0.1}] [expr {-$top + 0.6}]
+draw::label_pin VSS metal3 -1.0 -$top -0.2 [expr {-$top + 0.6}]
+foreach {bit y} [concat 4 $trim_array::sign_y $trim_array::trim_rail] {
+    draw::label_pin TRIM$bit metal2 -$edge [expr {$y - 0.1}] [expr {-$edge + 0.6}] [expr {$y + 0.1}]
+}
+
 select top cell
 puts "sense_core bounds (um): [lmap value [box values] {magic::i2u $value}]"
 gds write [file join $root build layout sense_core.gds]
