@@ -1,8 +1,48 @@
 Sense core layout
 =================
 
-Design
-------
+Lean core
+---------
+
+The lean core is 70.8 um by 56.0 um (3 967 um2, against 15 289 um2 for the first
+drawn core). The trim array's MIM field, 150 units in five-unit chains with a
+ring of dummy units, covers the whole cell on metal3 and capm. The devices sit
+under it: the latch and restore rows and the precharge and equalize devices in
+the middle column beside the bitlines, the mirror legs below them, and each trim
+bit's switch, reset and gate logic under the rows of its own units. BL and BLB
+run mirrored on metal2 down the middle column and cross only the devices that
+hang on them. Every port enters at the edge next to the devices that it drives.
+The matching of the first core is kept: ABBA latch and restore rows with dummy
+fingers, interdigitated mirror legs, and the two banks as one common-centroid
+array.
+
+Extracted wiring of each port net, the sum of the C elements on the net in the
+netlist of ``signoff extract signoff/brasense.toml sense_core`` at commit
+455658d (extracted layout, capacitance only):
+
+====== ====== ======
+Net    fF     budget
+====== ====== ======
+BL     13.97  10
+BLB    13.50  10
+PRE    7.10   10
+PRST   4.16   4
+EQ     3.21   4
+SE     4.91   4
+SE2    4.80   4
+RSTB   2.85   4
+NBIAS  16.89
+====== ====== ======
+
+BL and BLB are 3.5 fF to 4 fF over their budget, because the top plates of the
+trim chains that hang on them are spread over the array, and SE, SE2 and PRST
+are up to 0.9 fF over. The layout fault ``tests/faults/latch_source_strap_missing.patch``
+leaves off the latch's source strap to SN.
+
+First drawn core
+----------------
+
+The sections below describe the first drawn core, which the lean core replaced.
 
 The sense core is one drawn cell, built by ``layout/sense_core.tcl`` (``make
 layout``) from the kit's device generators. Five block cells are stacked from the

@@ -12,7 +12,7 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
                                           trim_array ---+            |                    ^
                                           (TRIM4..0)                 col_io (CSL, WE, DIN, DOUT)
                                                                      delay_chain: SE -> SE2 (I2), RSTB (restore)
-  IREF 10 uA -> bias (one a macro) -- NBIAS -> sa_drive, delay_chain
+  IREF 5 uA -> bias (one a macro)  -- NBIAS -> sa_drive, delay_chain
   brasense_ctrl (SystemVerilog): SAR trim at start-up, row and dummy decode, data polarity
   brasense_select_latch: holds rows, dummy selects, trim and data from the clock's falling edge
 ```
@@ -76,8 +76,9 @@ make test       # the project's own tests (controller testbench, co-simulation s
 | VPP | supply | 3.0 V to 3.6 V | wordline high level |
 | VSS | supply | 0 V | ground |
 | VBLP_T, VBLP_C | supply | VDD/2 | precharge level of BL and BLB |
-| NBIAS | input | gate line of the `bias` block | mirror gate of the current drive and the delay chain; one `bias` block, fed with 10 uA, serves a macro's 16 columns |
-| PRE, EQ | input | VDD logic | precharge and equalize, high from 18 ns to 3 ns of the next cycle |
+| NBIAS | input | gate line of the `bias` block | mirror gate of the current drive and the delay chain; one `bias` block, fed with 5 uA, serves a macro's 16 columns |
+| PRE, EQ | input | VDD logic | precharge and equalize, high from 18 ns; EQ falls at 2.75 ns and PRE at 3 ns of the next cycle |
+| PRST | input | VDD logic | trim plate reset, high from 18 ns to 2.5 ns of the next cycle, so it ends while PRE holds the bitlines |
 | WLE | input | VDD logic | wordline enable, 4 ns to 16 ns |
 | DWLE | input | VDD logic | dummy wordline enable, 4 ns to 2 ns of the next cycle |
 | SE | input | VDD logic | sense enable, 8 ns to 17 ns |
