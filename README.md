@@ -19,6 +19,8 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
 
 ## Results
 
+The sense core has been redrawn lean: a bitline of about 42 fF at code zero at ss on the schematic (model bench, `c_bl_ff`, against 102 fF), a five-unit trim chain with a 2.1 mV step at ss, plate resets on their own phase PRST, EQ falling before PRE and no kick pairs on the bitlines, a contention-free wordline driver and a 5 uA bias. The core is 70.8 um by 56.0 um (3 967 um2). On the schematic the lean column reads 32 of 32 at tt with 0.555 pJ for the largest read (read bench at 9478031), the sense time at ss is 3.0 ns to 3.58 ns over eight cases (4 and 15 trim units on either side, both data), and calibration ends within 0.3 mV to 4.1 mV at ss, ff, sf and fs. With the lean core extracted, the sense time at ss is 4.0 ns to 4.38 ns (`.ci/run` on a clean clone at 455658d, stopped after the sense bench), over the 4 ns limit, and it stands in `signoff/pending` with the rows that the lean core has not met yet. The table below is the sign-off of the first drawn core, kept until the lean core has its own.
+
 Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the last sign-off run, `signoff run` on both configurations at commit bde4c1d. The model rows come from the same run, with the model's parameters taken from decks on the extracted core at each corner. The schematic column is the design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at commit 7e4f017. The limits are the specification's. The datasheet, `doc/datasheet.rst`, gives the figures by corner and the main curves.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Bench | State |
@@ -111,7 +113,7 @@ The whole `.ci/run` on a clean clone at commit ce42994 took 18.5 minutes on 8 co
 
 ## Layout
 
-The sense core (precharge and equalize, latch, restore, current drive and trim array) is drawn by `layout/sense_core.tcl` from the kit's device generators, with one Tcl file a block pair, and built by `make layout` into `build/layout/sense_core.gds`. It is 104 um by 147 um (15 289 um2). The latch and restore pairs are common-centroid rows with dummy fingers, the mirror legs are interdigitated, the two trim banks form one MIM array with a dummy ring, and BL and BLB run mirrored on metal2 through every block. `doc/notes/sense_core_layout.rst` describes it, with the extracted loads and the rework that the extraction forced. The picture is drawn from the GDS by `doc/figures/plot_layout.py` (run with `$PYTHON_EXE`, which has the klayout module).
+The sense core (precharge and equalize, latch, restore, current drive and trim array) is drawn by `layout/sense_core.tcl` from the kit's device generators, with one Tcl file a block pair, and built by `make layout` into `build/layout/sense_core.gds`. It is 70.8 um by 56.0 um (3 967 um2); the first drawn core was 104 um by 147 um (15 289 um2). The trim array's MIM field covers the whole cell with the devices under it, the latch and restore pairs are common-centroid rows with dummy fingers, the mirror legs are interdigitated, the two trim banks form one MIM array with a dummy ring, and BL and BLB run mirrored on metal2 down the middle. `doc/notes/sense_core_layout.rst` describes it, with the extracted loads and the rework that the extraction forced. The picture is drawn from the GDS by `doc/figures/plot_layout.py` (run with `$PYTHON_EXE`, which has the klayout module).
 
 ![sense core layout](doc/notes/sense_core_layout.png)
 
