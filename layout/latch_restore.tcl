@@ -43,8 +43,8 @@ proc latch_restore::tap {kind x1 x2 y} {
     draw::rect metal1 [expr {$x1 + 0.14}] [expr {$y - 0.18}] [expr {$x2 - 0.14}] [expr {$y + 0.18}]
 }
 
-# Half of the row, mirrored for the other half. Side -1 is BL's half: A drains
-# on BL, B drains on BLB.
+# Half of both rows, mirrored for the other half. In both halves A drains on
+# BL and B on BLB.
 proc latch_restore::half {side} {
     variable latch
     variable latch_y
@@ -146,9 +146,8 @@ proc draw_latch_restore {} {
     latch_restore::half 1
     set draw::mirror 1
 
-    # Bitline straps
-    # Equal lengths: BL reaches the equalizer's inner column, BLB runs on to
-    # the same distance past the BL precharge column
+    # Bitline straps of equal length: BL reaches the equalizer's inner column,
+    # BLB runs on as far past the BL precharge column
     draw::hline metal2 [expr {-$strap_end - 0.1}] [expr {$strap_end - 0.44 + 0.1}] $bl_y 0.2
     draw::hline metal2 [expr {-$strap_end + 0.44 - 0.1}] [expr {$strap_end + 0.1}] $blb_y 0.2
 

@@ -13,6 +13,7 @@ namespace eval preq_drive {
     variable precharge_y 3.6
     variable rail_precharge_x 1.5    ;# SP precharge, mirror of the rail switch
     variable rail_precharge_y 4.3
+    variable level_y 3.55            ;# metal2 tracks of the precharge levels
 }
 
 # One end of the straps. Side 1 is BLB's end, side -1 BL's, mirrored.
@@ -95,14 +96,14 @@ proc preq_drive::risers {} {
     draw::vline metal1 $equalizer_pad $eq_gate $top 0.14
 
     # Precharge levels: VBLP_T straight up the BL-side corridor, VBLP_C over
-    # to the column gap on metal2, clear of the EQ and RSTB risers
+    # to the column gap on metal2, clear of the EQ riser
     variable vblp_c_x
+    variable level_y
     set inner [expr {$side_x - 0.22}]
     draw::vline metal1 -$inner $strip_top $top 0.23
-    set track_y 3.55
-    draw::via1 $inner $track_y
-    draw::hline metal2 $inner $vblp_c_x $track_y 0.2
-    draw::vline metal2 $vblp_c_x $track_y $top 0.2
+    draw::via1 $inner $level_y
+    draw::hline metal2 $inner $vblp_c_x $level_y 0.2
+    draw::vline metal2 $vblp_c_x $level_y $top 0.2
 }
 
 proc draw_preq_drive {} {
@@ -119,17 +120,17 @@ proc draw_preq_drive {} {
     variable ::preq_drive::rail_precharge_x
     variable ::preq_drive::rail_precharge_y
     variable ::preq_drive::side_x
+    variable ::preq_drive::level_y
     draw::mos nfet_01v8_lvt XM5 $rail_precharge_x $rail_precharge_y $rail_precharge
     set inward [expr {$rail_precharge_x < 0 ? 0.22 : -0.22}]
     set drain [expr {$rail_precharge_x + $inward}]
     draw::vline metal1 $drain $::latch_restore::sp_y $rail_precharge_y 0.23
     set source [expr {$rail_precharge_x - $inward}]
-    set track_y 3.55
-    draw::vline locali $source [expr {$track_y - 0.085}] $rail_precharge_y 0.17
-    draw::mcon $source $track_y
-    draw::via1 $source $track_y
-    draw::via1 [expr {-$side_x + 0.22}] $track_y
-    draw::hline metal2 [expr {-$side_x + 0.22}] $source $track_y 0.2
+    draw::vline locali $source [expr {$level_y - 0.085}] $rail_precharge_y 0.17
+    draw::mcon $source $level_y
+    draw::via1 $source $level_y
+    draw::via1 [expr {-$side_x + 0.22}] $level_y
+    draw::hline metal2 [expr {-$side_x + 0.22}] $source $level_y 0.2
 
     preq_drive::risers
     set bias_y [draw_drive]
@@ -164,7 +165,7 @@ namespace eval preq_drive {
     variable switch_y -4.2
     variable bias_x 29.2
     variable se_y -10.03              ;# side exits in the plate-free strips between unit rows
-    variable se2_y -5.0
+    variable se2_y -5.05
 }
 
 # One mirror row; sign -1 below the channel, 1 above
@@ -186,6 +187,7 @@ proc preq_drive::mirror_row {sign} {
     set d2_y [expr {$inner - $sign * 0.75}]
     set rail_y [expr {$outer + $sign * 0.7}]
     set row [expr {$sign == -1 ? "A" : "B"}]
+    set strap_y [expr {$y - $sign * 0.15}]     ;# VSS strap toward the channel, clear of SE2
 
     # Fingers from the left; neighbours share a strip only where both are sources
     set cursor [expr {$mirror_x0 - $strip_pitch}]
@@ -228,7 +230,7 @@ proc preq_drive::mirror_row {sign} {
         draw::rect metal1 [expr {$x - 0.115}] $outer [expr {$x + 0.115}] [expr {$rail_y + $sign * 0.1}]
     }
     foreach x [lsort -unique -real $sources] {
-        draw::via1 $x $y
+        draw::via1 $x $strap_y
     }
 
     # NBIAS along the gates, D2 on the channel side, VSS over the row
@@ -247,14 +249,14 @@ proc preq_drive::mirror_row {sign} {
         draw::via1 $x $d2_y
     }
     draw::hline metal2 $hop_left $hop_right $d2_y 0.2
-    draw::hline metal2 [expr {$x_first - 0.645}] [expr {$x_last + 0.645}] $y 0.32
+    draw::hline metal2 [expr {$x_first - 0.645}] [expr {$x_last + 0.645}] $strap_y 0.32
 
     # Dummy fingers, every terminal on VSS. The last one is contacted on the
     # far side so that NBIAS can pass it.
     set far_gate [expr {$outer + $sign * 0.275}]
     foreach x [list $x_first $x_last] gate_y [list $gate $far_gate] edge [list $inner $outer] side {-1 1} {
         foreach column [list [expr {$x - 0.645}] [expr {$x + 0.645}]] {
-            draw::via1 $column $y
+            draw::via1 $column $strap_y
         }
         set column [expr {$x + $side * 0.645}]
         draw::rect locali [expr {$column - 0.085}] [expr {$gate_y - 0.085}] $x [expr {$gate_y + 0.085}]
@@ -270,8 +272,8 @@ proc preq_drive::mirror_row {sign} {
     draw::rect locali [expr {$tap_x - 0.085}] [expr {$y - $tap_half}] [expr {$tap_x + 0.085}] [expr {$y + $tap_half}]
     draw::rect viali [expr {$tap_x - 0.085}] [expr {$y - $half + 0.12}] [expr {$tap_x + 0.085}] [expr {$y + $half - 0.12}]
     draw::rect metal1 [expr {$tap_x - 0.145}] [expr {$y - $tap_half}] [expr {$tap_x + 0.145}] [expr {$y + $tap_half}]
-    draw::via1 $tap_x $y
-    draw::hline metal2 [expr {$x_last + 0.645}] $tap_x $y 0.32
+    draw::via1 $tap_x $strap_y
+    draw::hline metal2 [expr {$x_last + 0.645}] $tap_x $strap_y 0.32
     return [list $d1_drains $d2_drains $d2_y $bias_y $rail_y $x_last]
 }
 
@@ -325,9 +327,9 @@ proc draw_drive {} {
     draw::via1 3.1 $latch_restore::tap_vss_y
     draw::vline metal2 3.1 $vss_y $latch_restore::tap_vss_y 0.2
     draw::hline metal2 3.0 [expr {$mirror_x0 - 2.58}] $vss_y 0.2
-    draw::vline metal2 [expr {$mirror_x0 - 2.58}] [expr {-$::preq_drive::mirror_row_y}] $vss_y 0.32
+    draw::vline metal2 [expr {$mirror_x0 - 2.58}] [expr {-$::preq_drive::mirror_row_y + 0.15}] $vss_y 0.32
 
-    # D2: switch to the channel-side strap below; the middle D2 drain crosses the channel
+    # D2: switch to the channel-side strap below; one D2 drain common to both rows crosses the channel
     draw::rect metal1 8.565 [expr {$y + 0.5}] 8.795 [expr {$d2_below + 0.1}]
     draw::hline metal1 8.565 $mirror_x0 $d2_below 0.2
     draw::vline metal1 [lindex $d2_drains $crossing_pair] $d2_below $d2_above 0.23
@@ -360,10 +362,16 @@ proc draw_drive {} {
     draw::via1 2.0 $vdd_y
     draw::hline metal2 2.0 7.47 $vdd_y 0.2
 
+    # The two rows' sources joined across the channel, so that the upper
+    # half's VSS does not hang on the substrate
+    set strap [expr {$::preq_drive::mirror_row_y - 0.15}]
+    set tie_x [expr {$mirror_x0 + $::preq_drive::strip_pitch}]
+    draw::vline metal2 $tie_x -$strap $strap 0.2
+
     # Both rows to the ring for VSS
     set ring_x [expr {[trim_array::half_width] - 1.2}]
     foreach sign {-1 1} {
-        set row_y [expr {$sign * $::preq_drive::mirror_row_y}]
+        set row_y [expr {$sign * $strap}]
         draw::hline metal2 $x_last $ring_x $row_y 0.32
         draw::via2 $ring_x $row_y
     }
@@ -372,12 +380,12 @@ proc draw_drive {} {
     draw::hline locali 4.9 5.4 [expr {$y - 0.485}] 0.17
     draw::mcon 4.92 [expr {$y - 0.485}]
     set gate_y [expr {$y - 0.775}]
-    foreach gate {7.8 8.9} pad {7.6 9.1} end {7.515 9.185} pad_y {-5.45 -5.0} {
+    foreach gate {7.8 8.9} pad {7.6 9.1} end {7.515 9.185} pad_y [list -5.45 $::preq_drive::se2_y] {
         draw::hline locali $gate $end $gate_y 0.17
         draw::vline locali $pad $pad_y $gate_y 0.17
         draw::mcon $pad $pad_y
     }
-    draw::via1 9.1 -5.0
+    draw::via1 9.1 $::preq_drive::se2_y
 
     # SE and SE2 leave at the side in two plate-free strips: SE2 straight
     # under the mirror row, SE down the column gap on metal1 across the trim

@@ -167,6 +167,7 @@ foreach side {1 -1} y [list $latch_restore::bl_y $latch_restore::blb_y] {
 set draw::mirror 1
 
 # PORTS
+# Bitlines and the drive controls at the sides
 set edge [trim_array::half_width]
 draw::label_pin BL metal4 -$edge -0.15 [expr {-$edge + 0.6}] 0.15
 draw::label_pin BLB metal4 [expr {$edge - 0.6}] -0.15 $edge 0.15
@@ -174,6 +175,7 @@ draw::label_pin SE metal2 [expr {$edge - 0.6}] [expr {$preq_drive::se_y - 0.1}] 
 draw::label_pin SE2 metal2 [expr {$edge - 0.6}] [expr {$preq_drive::se2_y - 0.1}] $edge [expr {$preq_drive::se2_y + 0.1}]
 draw::label_pin NBIAS metal2 [expr {$edge - 0.6}] [expr {$bias_y - 0.1}] $edge [expr {$bias_y + 0.1}]
 
+# Precharge, equalize, restore and supply at the top edge
 set top [trim_array::top_edge]
 set inner [expr {$preq_drive::side_x - 0.22}]
 foreach {name layer x width} [list PRE metal1 -$preq_drive::precharge_pad 0.2 VBLP_T metal1 -$inner 0.23 \
@@ -182,6 +184,7 @@ foreach {name layer x width} [list PRE metal1 -$preq_drive::precharge_pad 0.2 VB
     draw::label_pin $name $layer [expr {$x - $width / 2.0}] [expr {$top - 0.6}] [expr {$x + $width / 2.0}] $top
 }
 
+# Plate reset and ground at the bottom edge, trim code at the left
 draw::label_pin PRST metal2 [expr {$trim_array::prst_x - 0.1}] -$top [expr {$trim_array::prst_x + 0.1}] [expr {-$top + 0.6}]
 draw::label_pin VSS metal3 -1.0 -$top -0.2 [expr {-$top + 0.6}]
 foreach {bit y} [concat 4 $trim_array::sign_y $trim_array::trim_rail] {

@@ -48,8 +48,6 @@ namespace eval trim_array {
     # short, each drain dropping to its bit's track.
     variable reset {w 0.42 l 0.15 nf 1 topc 1 botc 0 viagate 0}
     variable reset_x {0 -4.85 1 -3.85 2 -2.85 3 -1.85}
-    variable reset_drain {0 0.22 1 0.22 2 0.22 3 0.22}
-    variable prst_y -18.2
     variable prst_x 0.0               ;# PRST riser from the bottom edge, on the axis
 
     # BIT LOGIC
@@ -58,7 +56,7 @@ namespace eval trim_array {
     # Each slice takes TRIMn through one column gap and hands GT to its switch
     # through the next one toward the hub.
     variable logic {w 0.42 l 0.15 nf 1 viagate 0}
-    variable logic_p_y -13.55
+    variable logic_p_y -13.53         ;# keeps the PMOS and NMOS gate contacts' npc apart
     variable logic_n_y -15.2
     variable input_y -14.06
     variable nt_y -14.46
@@ -228,7 +226,7 @@ proc trim_array::hub_tie {} {
     foreach sign {1 -1} {
         set end [expr {$sign * ([unit_bottom up 3] + $trim_array::unit_height + 0.6)}]
         draw::rect metal4 -0.15 [expr {$sign * [unit_bottom up 1]}] 0.15 $end
-        draw::via3 -0.3 $end
+        draw::via3 0 $end
     }
 }
 
@@ -257,9 +255,8 @@ proc trim_array::switch_nodes {bank ends} {
     variable high_link
     variable switch_link
     variable reset_x
-    variable reset_drain
     foreach {bit x} $switch_link {
-        set drain [expr {[dict get $reset_x $bit] + [dict get $reset_drain $bit]}]
+        set drain [expr {[dict get $reset_x $bit] + 0.22}]
         set low_span($bit) [list [expr {min($x, $drain)}] [expr {max($x, $drain)}]]
     }
     foreach {bit x} $high_link {
@@ -339,32 +336,21 @@ proc trim_array::resets {bank} {
     variable low_track
     variable reset
     variable reset_x
-    variable reset_drain
     variable device_y
     variable ground_y
-    variable prst_y
     foreach {bit x} $reset_x {
         draw::mos nfet_01v8 XR${bank}$bit $x $device_y $reset
-        set drain [expr {$x + [dict get $reset_drain $bit]}]
+        set drain [expr {$x + 0.22}]
         draw::via1 $drain $device_y
         draw::vline metal2 $drain [dict get $low_track $bit] $device_y 0.2
         draw::via1 $drain [dict get $low_track $bit]
-        set source [expr {$x - [dict get $reset_drain $bit]}]
+        set source [expr {$x - 0.22}]
         draw::rect metal1 [expr {$source - 0.115}] $ground_y [expr {$source + 0.115}] [expr {$device_y - 0.21}]
     }
 
-    # Gates joined on li, one contact to PRST at the reset nearest the hub
+    # Gates joined on li up to the axis, where PRST arrives
     set gate_y [expr {$device_y + 0.485}]
-    set xs [dict values $reset_x]
-    set contact [prst_contact]
-    draw::hline locali [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$contact + 0.165}] $gate_y 0.17
-    draw::mcon $contact $gate_y
-    draw::via1 $contact $prst_y
-}
-
-proc trim_array::prst_contact {} {
-    variable reset_x
-    return [tcl::mathfunc::max {*}[dict values $reset_x]]
+    draw::hline locali [expr {[tcl::mathfunc::min {*}[dict values $reset_x]] - 0.165}] 0 $gate_y 0.17
 }
 
 # One bit's NAND2 and inverter with its column A on x. The A input arrives
@@ -501,15 +487,14 @@ proc draw_trim_array {} {
     trim_array::hub_tie
     trim_array::sign_inverter
 
-    # PRST: reset gates, riser from the bottom edge
-    variable ::trim_array::prst_y
+    # PRST: riser from the bottom edge onto the reset gate line
     variable ::trim_array::prst_x
-    variable ::trim_array::reset_x
     variable ::trim_array::ground_y
     variable ::trim_array::device_y
-    set reach [expr {-[trim_array::prst_contact]}]
-    draw::hline metal2 -$reach $reach $prst_y 0.2
-    draw::vline metal2 $prst_x [expr {-[trim_array::top_edge]}] $prst_y 0.2
+    set gate_y [expr {$device_y + 0.485}]
+    draw::mcon $prst_x $gate_y
+    draw::via1 $prst_x $gate_y
+    draw::vline metal2 $prst_x [expr {-[trim_array::top_edge]}] $gate_y 0.2
 
     # Switch ground and its taps, tied to the hub plates
     set reach [expr {[lindex $::trim_array::tap_x end] - 0.3}]

@@ -21,7 +21,7 @@ def main():
         view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 520, 730)
+    view.save_image(PNG, 1010, 800)
     print(f"wrote {PNG}")
     return 0
 

@@ -4,40 +4,203 @@ Sense core layout
 Lean core
 ---------
 
-The lean core is 70.8 um by 56.0 um (3 967 um2, against 15 289 um2 for the first
-drawn core). The trim array's MIM field, 150 units in five-unit chains with a
-ring of dummy units, covers the whole cell on metal3 and capm. The devices sit
-under it: the latch and restore rows and the precharge and equalize devices in
-the middle column beside the bitlines, the mirror legs below them, and each trim
-bit's switch, reset and gate logic under the rows of its own units. BL and BLB
-run mirrored on metal2 down the middle column and cross only the devices that
-hang on them. Every port enters at the edge next to the devices that it drives.
-The matching of the first core is kept: ABBA latch and restore rows with dummy
-fingers, interdigitated mirror legs, and the two banks as one common-centroid
-array.
+The lean core is one drawn cell, 70.84 um by 56.0 um (3 967 um2,
+``sense_core.area_um2``), built by ``make layout`` from ``layout/sense_core.tcl``
+and its block files ``trim_array.tcl``, ``latch_restore.tcl`` and
+``preq_drive.tcl``. They place the kit's device generators and draw the wires,
+vias and labels by hand. The trim array's MIM field covers the whole cell, and
+every device sits under it or in the hole left for the sense amplifier.
 
-Extracted wiring of each port net, the sum of the C elements on the net in the
-netlist of ``signoff extract signoff/brasense.toml sense_core`` at commit
-455658d (extracted layout, capacitance only):
+.. image:: sense_core_layout.png
 
-====== ====== ======
-Net    fF     budget
-====== ====== ======
-BL     13.97  10
-BLB    13.50  10
-PRE    7.10   10
-PRST   4.16   4
-EQ     3.21   4
-SE     4.91   4
-SE2    4.80   4
-RSTB   2.85   4
-NBIAS  16.89
-====== ====== ======
+Floorplan
+~~~~~~~~~
 
-BL and BLB are 3.5 fF to 4 fF over their budget, because the top plates of the
-trim chains that hang on them are spread over the array, and SE, SE2 and PRST
-are up to 0.9 fF over. The layout fault ``tests/faults/latch_source_strap_missing.patch``
-leaves off the latch's source strap to SN.
+- MIM field: each bank has eight columns of upright 2 um units on both sides of
+  a 1.2 um channel, with 15 five-unit strings and one dummy string. The BL bank
+  is left of the axis and the BLB bank is its mirror. Every string starts next
+  to the channel, where its bitline's metal4 bus runs from the side edge to the
+  hub, so that a top plate is about 1 um of metal4 from the bus. A ring of 58
+  dummy units (ring columns, flat rows along the top and bottom edges, and the
+  hub column) closes the field. Every dummy plate is on VSS.
+- Sense amplifier: a 9.4 um hub between the banks holds it in a 9.4 um by
+  11.2 um hole. The latch row lies under the two bitline straps and the restore
+  row over them. Each bitline's precharge device sits at its strap's end, the
+  2 um equalizer under BLB's, and the SP precharge and the rail switch above
+  the restore row.
+- Drive: right of the hub, the two mirror rows lie in the capm-free bands just
+  below and just above the channel. The SN switches, the diode and XCD1 sit
+  between them and the hole.
+- Trim periphery: the lower half's capm-free bands hold, from the channel down,
+  the TRIM rails, the bit logic (a NAND2 and an inverter a bit, 0.42 um
+  devices, the sign inverter on the axis), the switches and the switch-node
+  tracks. The eight plate resets sit together in the corridor beside the hub,
+  so that PRST stays short.
+
+Below metal3 every wire runs in the capm-free bands between unit rows, in the
+column gaps or in the two corridors beside the hub, because KLayout's capm.10
+forbids an edge of a lower layer under capm and capm.11 keeps metal2 0.14 um
+from it. Magic keeps capm 1.34 um from any metal3 but its own plate, which sets
+the 1.14 um gaps between units.
+
+Matching
+~~~~~~~~
+
+- Latch: lvt fingers dummy A B B A dummy, each A sharing its source with the B
+  beside it. The restore row has the same order, its drains on the same straight
+  columns as the latch drains. Dummies are on VSS and VDD.
+- Mirror: 1 um by 1 um fingers in two rows, D2 pairs around a three-finger D1,
+  with a dummy finger at each end. The upper row is the lower one turned end for
+  end, so both legs share one centroid. NBIAS runs along the gates between the
+  D1 strap on the far side and the D2 strap on the channel side.
+- MIM: bits 2 and 3 pair each upper slot with the lower slot of the mirrored
+  column, so their centroid is the bank's centre, and bits 0 and 1 stay in the
+  lower half. The two banks are mirror images inside one dummy ring.
+- Bitlines: BL and BLB are mirrored on the same metals, metal4 buses of equal
+  length in the channel and metal2 straps of equal length over the sense
+  amplifier. The BLB strap runs on past the BL precharge column as far as BL's
+  reaches past BLB's to the equalizer. Each bitline crosses only its own devices
+  and the top plates of its own bank.
+
+Port wiring
+~~~~~~~~~~~
+
+The figures are from the extracted layout, the sum of the C elements on each
+port net in ``build/extracted/sense_core.spice`` as written by
+``signoff extract signoff/brasense.toml sense_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - enters at
+     - wiring (fF)
+     - budget (fF)
+   * - BL
+     - left edge, metal4
+     - 13.97
+     - 10
+   * - BLB
+     - right edge, metal4
+     - 13.52
+     - 10, within 0.5 of BL
+   * - PRE
+     - top edge, metal1
+     - 7.10
+     - 10
+   * - PRST
+     - bottom edge, metal2
+     - 3.92
+     - 4
+   * - EQ
+     - top edge, metal1
+     - 3.21
+     - 4
+   * - SE
+     - right edge, metal2
+     - 4.91
+     - 4
+   * - SE2
+     - right edge, metal2
+     - 4.62
+     - 4
+   * - RSTB
+     - top edge, metal1
+     - 2.85
+     - 4
+   * - VBLP_T, VBLP_C
+     - top edge
+     - 4.63, 4.83
+     -
+   * - NBIAS
+     - right edge, metal2
+     - 17.04
+     -
+   * - TRIM4 to TRIM0
+     - left edge, metal2
+     - 9.2 to 15.4
+     -
+   * - VDD, VSS
+     - top edge, bottom edge
+     - 36.5, 199.7
+     -
+
+BL and BLB are 0.45 fF apart but about 4 fF over their budget. Of BL's
+13.97 fF, the 15 top plates of its bank take 5.5 fF (0.29 fF from plate to plate
+and 0.08 fF to the substrate on one generator unit, 2 um with ccov 20), the
+metal4 bus about 2.4 fF, and the sense amplifier's hole about 6.5 fF, of which
+2.0 fF is to BLB across the cross-coupled rows and the straps. SE and SE2 are
+0.9 fF and 0.6 fF over, because their switches sit beside the latch and the
+nearest edge is 28 um away.
+
+``signoff run signoff/sense_core.toml`` on this layout passes DRC (KLayout and
+Magic), LVS and the planted fault ``tests/faults/latch_source_strap_missing.patch``,
+which leaves the latch sources' strap to SN off. Its sense time at ss is
+4.0 ns to 4.38 ns over the eight cases against 4 ns (2.89 ns to 3.54 ns on the
+schematic), and the row stands in ``signoff/pending``.
+
+Sense time on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We took the sense deck at ss (sig = 50 mV, schematic run folder of
+``signoff sim signoff/brasense.toml sense --corner ss --schematic``), put in the
+extracted core of this layout at an earlier step (4.37 ns, with PRST at 4.7 fF
+and SE2 at 4.8 fF), kept the worst case (15 trim units, side 0), and removed one
+group of C elements at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C elements removed
+     - sense time (ns)
+   * - none
+     - 4.37
+   * - all of them
+     - 3.53
+   * - on BL and BLB
+     - 4.02
+   * - on the inner chain nodes (top-plate fringe included)
+     - 4.03
+   * - between the inner chain nodes and VSS only
+     - 4.17
+   * - between the inner chain nodes and the wiring under them
+     - 4.27
+   * - on the switch nodes
+     - 4.32
+   * - on SN and SP
+     - 4.30
+   * - on D1 and D2
+     - 4.34
+   * - on SE, SE2, NBIAS and D5
+     - 4.37
+
+The bitline wiring and the inner nodes of the trim chains cost about as much
+each. In the schematic a switched-off chain floats, but each extracted inner
+node has about 0.3 fF to the substrate and more to its neighbours, so the
+chains that are off still load their bitline. The budgets alone would not bring
+the row under 4 ns.
+
+Rework
+~~~~~~
+
+- Magic cuts a via2 or a via3 only where the drawn contact holds a whole cut
+  with its border (0.28 um and 0.32 um). The first 0.2 um contacts left the bus
+  drops and the plate drops open, which LVS reported as bitlines without their
+  latch. The drawing helpers now draw full contacts.
+- The upper half's VSS reached the rest only through the substrate, which
+  signoff's LVS rejects. A metal2 tie in a column gap joins the sources of the
+  two mirror rows across the channel.
+- Each mirror row's D2 strap crossed the metal1 link of the BLB bank's bit 2 and
+  shorted D2 to BC2. The strap hops over it on metal2.
+- The PMOS and NMOS gate contacts of each logic column left their npc 0.265 um
+  apart (KLayout npc.2). The PMOS row moved up by 20 nm.
+- With the equalizer in two halves at both strap ends, EQ crossed the hole and
+  came to 5.2 fF. One 2 um equalizer under BLB's end needs one riser (3.2 fF).
+- A contact stack on each of the eight reset gates cost about 0.2 fF each, and
+  PRST came to 4.7 fF. The gates are now joined on li up to the axis, where PRST
+  rises alone (3.9 fF).
+- SE2 first ran beside SE in the plate-free strip under the trim rails, with
+  2.1 fF between them. It now leaves straight under the lower mirror row.
 
 First drawn core
 ----------------
@@ -74,8 +237,6 @@ run down the bus.
 The cell is 104 um by 147 um (15 289 um2, ``sense_core.area_um2`` from signoff's
 LVS). ``signoff run signoff/sense_core.toml`` gives zero DRC errors in KLayout and
 Magic and an LVS match.
-
-.. image:: sense_core_layout.png
 
 Extracted loads
 ---------------
