@@ -329,3 +329,10 @@ them is the one in ``layout/`` and ``spice/`` now.
        schematic). Cs stays 8.8 fF, above (Cbl + full-scale trim)/12.8.
      - sense bench ``offset_cancelled_mv``; model bench ``trim_step_mv``;
        ``signal_full_trim``; ``offset_after_cal``
+   * - 35
+     - The README and datasheet gave the lean core a 2.1 mV trim step, a
+       10 uA bias and a passing sense core configuration.
+     - low
+     - Each figure names its run and view, and the datasheet marks the first
+       drawn core's tables.
+     - README Results; ``doc/datasheet.rst``
