@@ -21,7 +21,7 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
 
 The sense core has been redrawn lean: a bitline of 41.7 fF at code zero at ss on the schematic (`c_bl_ff` of the model bench at ss, schematic, at b8fda07), a five-unit trim chain, plate resets on their own phase PRST, EQ falling before PRE and no kick pairs on the bitlines, a contention-free wordline driver and a 5 uA bias. The trim's step on the extracted core is far smaller than on the schematic, because the units that are off still hang the inner plates of their chains on the bitlines (`offset_after_cal` in `signoff/pending`). The core is 70.8 um by 56.0 um (3 967 um2, `make layout`). On the schematic the lean column reads 32 of 32 at tt with 0.555 pJ for the largest read (read bench at 9478031), the sense time at ss is 2.89 ns to 3.54 ns over the sense bench's eight cases (4 and 15 trim units on either side, both data; sense bench at ss, schematic, at b8fda07), and calibration ends within 0.3 mV to 4.1 mV at ss, ff, sf and fs (cal bench, ten mismatch samples a corner, at 461dc78). With the lean core extracted, the sense time at ss is 4.00 ns to 4.38 ns over the same eight cases (sense bench at ss, extracted, at b8fda07), over the 4 ns limit, and it stands in `signoff/pending` with the rows that the lean core has not met yet. The table below is the sign-off of the first drawn core, kept until the lean core has its own.
 
-Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the last sign-off run, `signoff run` on both configurations at commit bde4c1d. The model rows come from the same run, with the model's parameters taken from decks on the extracted core at each corner. The schematic column is the design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at commit 7e4f017. The limits are the specification's. The datasheet, `doc/datasheet.rst`, gives the figures by corner and the main curves.
+Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the first drawn core's sign-off run, `signoff run` on both configurations at commit bde4c1d. The model rows come from the same run, with the model's parameters taken from decks on the extracted core at each corner. The schematic column is the design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at commit 7e4f017. The limits are the specification's. The datasheet, `doc/datasheet.rst`, gives that core's figures by corner and its main curves.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Bench | State |
 |---|---|---|---|---|---|---|
