@@ -330,8 +330,9 @@ them is the one in ``layout/`` and ``spice/`` now.
      - sense bench ``offset_cancelled_mv``; model bench ``trim_step_mv``;
        ``signal_full_trim``; ``offset_after_cal``
    * - 35
-     - The README and datasheet gave the lean core a 2.1 mV trim step, a
-       10 uA bias and a passing sense core configuration.
+     - The README gave the model's 2.1 mV schematic trim step as the lean
+       core's, and the datasheet a 10 uA bias. The sense core configuration
+       was called passing.
      - low
      - Each figure names its run and view, and the datasheet marks the first
        drawn core's tables.

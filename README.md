@@ -19,7 +19,20 @@ brasense is a one-column 1T1C eDRAM read path on SKY130. Sixteen MIM cells behin
 
 ## Results
 
-The sense core has been redrawn lean: a bitline of 41.7 fF at code zero at ss on the schematic (`c_bl_ff` of the model bench at ss, schematic, at b8fda07), a five-unit trim chain, plate resets on their own phase PRST, EQ falling before PRE and no kick pairs on the bitlines, a contention-free wordline driver and a 5 uA bias. The trim's step on the extracted core is far smaller than on the schematic, because the units that are off still hang the inner plates of their chains on the bitlines (`offset_after_cal` in `signoff/pending`). The core is 70.8 um by 56.0 um (3 967 um2, `make layout`). On the schematic the lean column reads 32 of 32 at tt with 0.555 pJ for the largest read (read bench at 9478031), the sense time at ss is 2.89 ns to 3.54 ns over the sense bench's eight cases (4 and 15 trim units on either side, both data; sense bench at ss, schematic, at b8fda07), and calibration ends within 0.3 mV to 4.1 mV at ss, ff, sf and fs (cal bench, ten mismatch samples a corner, at 461dc78). With the lean core extracted, the sense time at ss is 4.00 ns to 4.38 ns over the same eight cases (sense bench at ss, extracted, at b8fda07), over the 4 ns limit, and it stands in `signoff/pending` with the rows that the lean core has not met yet. The table below is the sign-off of the first drawn core, kept until the lean core has its own.
+The sense core has been redrawn lean, with a five-unit trim chain, plate resets on their own phase PRST, EQ falling before PRE, no kick pairs on the bitlines, a contention-free wordline driver and a 5 uA bias. The core is 70.8 um by 56.0 um (3 967 um2). The trim's step on the extracted core is far smaller than on the schematic, because the units that are off still hang the inner plates of their chains on the bitlines (`offset_after_cal` in `signoff/pending`). The lean core's figures so far are in the table below. Once the core is extracted the sense time at ss misses its 4 ns limit, and that row stands in `signoff/pending` with the others that the lean core has not met yet.
+
+| Figure | Value | View | Run |
+|---|---|---|---|
+| bitline at code zero, ss (`c_bl_ff`) | 41.7 fF | schematic | model bench at ss, b8fda07 |
+| largest read, tt | 0.555 pJ | schematic | read bench at tt, 9478031 |
+| largest read, tt | 0.707 pJ | extracted | `.ci/run` on a clean clone at 35bd8b3 |
+| sense time at ss, 50 mV, over the sense bench's eight cases (4 and 15 trim units on either side, both data) | 2.89 ns to 3.54 ns | schematic | sense bench at ss, b8fda07 |
+| the same | 4.00 ns to 4.38 ns | extracted | sense bench at ss, b8fda07, and `.ci/run` at 35bd8b3 |
+| offset after calibration, ten mismatch samples a corner | within 4.1 mV (4.06 mV at sf) at ss, ff, sf and fs | schematic | cal bench at each corner, b8fda07 |
+| model's sense time at ss, 50 mV | 3.02 ns, 14.9 % under the transistors' 3.54 ns | model on the schematic | model bench at ss, b8fda07 |
+| signal for an error rate of 1e-6 at ss | 15.9 mV | model on the schematic | model bench at ss, b8fda07 |
+
+The next table is the sign-off of the first drawn core, kept until the lean core has its own.
 
 Every row is judged with the sense core extracted from its layout (capacitance only) and every other block as its schematic, the controller in Icarus through `d_cosim`. The extracted column is the first drawn core's sign-off run, `signoff run` on both configurations at commit bde4c1d. The model rows come from the same run, with the model's parameters taken from decks on the extracted core at each corner. The schematic column is the design with every block as its schematic, from `signoff sim signoff/brasense.toml BENCH --schematic` at commit 7e4f017. The limits are the specification's. The datasheet, `doc/datasheet.rst`, gives that core's figures by corner and its main curves.
 
@@ -54,9 +67,9 @@ The sense rows run at the read's own phase order, with the input set by a cell's
 
 On the first drawn core (read bench at tt, extracted, signoff run at bde4c1d) the read energy split into phase drivers 416 fJ, sense core 281 fJ, wordline drivers 197 fJ (VPP 162 fJ of it), delay chain 164 fJ, select inputs 78 fJ, column IO 40 fJ and a sixteenth of the shared bias block, 22.5 fJ, and that core's bias block drew 10 uA (`bias_static_ua`) for a whole macro. The lean core's bias block is fed with 5 uA (see Ports), and its read energy by block and phase window is in `doc/notes/read_energy.rst`.
 
-The model (`model/`, `doc/notes/sense_model.rst`) solves the latch's node equations through the two current levels with an EKV law, and adds SN's charge sharing at each edge, the chain's taps, the restore and the bitline coupling. Its error rate at 30 mV combines the noise from `.noise` runs (an estimate, since ngspice's devices are silent in transient) with the offset row's 10 mV bound on the offset left after the trim. On the lean schematic at ss (model bench at b8fda07) it reads 3.02 ns against the transistors' 3.54 ns, 14.9 % fast, and reaches 1e-6 at 15.9 mV of signal. On the first drawn core (signoff run at bde4c1d, extracted) it read 9 % to 15 % faster than the transistors at every corner, and that core's trim step was 0.52 mV at ff and 0.83 mV at ss (model, `make model-sweep` at bde4c1d, `doc/model_sweep.txt`), so its 15 units reached 7.9 mV at ff and 12.4 mV at ss, short of the 20 mV in the offset budget. The controller and its select latch go through the stock OpenROAD flow with no violation and positive slack at both corners (`doc/notes/controller_flow.rst`).
+The model (`model/`, `doc/notes/sense_model.rst`) solves the latch's node equations through the two current levels with an EKV law, and adds SN's charge sharing at each edge, the chain's taps, the restore and the bitline coupling. Its error rate at 30 mV combines the noise from `.noise` runs (an estimate, since ngspice's devices are silent in transient) with the offset row's 10 mV bound on the offset left after the trim. On the first drawn core (signoff run at bde4c1d, extracted) it read 9 % to 15 % faster than the transistors at every corner, and that core's trim step was 0.52 mV at ff and 0.83 mV at ss (model, `make model-sweep` at bde4c1d, `doc/model_sweep.txt`), so its 15 units reached 7.9 mV at ff and 12.4 mV at ss, short of the 20 mV in the offset budget. The controller and its select latch go through the stock OpenROAD flow with no violation and positive slack at both corners (`doc/notes/controller_flow.rst`).
 
-Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons, attempts and best figures. `signoff run signoff/brasense.toml` ends in SIGNOFF OPEN. `signoff run signoff/sense_core.toml` ends in SIGNOFF OPEN, not PASS: its DRC, LVS and planted layout fault pass, and its one row, the extracted sense time at ss, stands in `signoff/pending`.
+Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons, attempts and best figures. `signoff run signoff/brasense.toml` ends in SIGNOFF OPEN. `signoff run signoff/sense_core.toml` also ends in SIGNOFF OPEN, not PASS. Its DRC, LVS and planted layout fault pass, and its one row, the extracted sense time at ss, stands in `signoff/pending`.
 
 ## Use
 
