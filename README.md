@@ -29,6 +29,7 @@ The sense core has been redrawn lean, with a five-unit trim chain, plate resets 
 | sense time at ss, 50 mV, over the sense bench's eight cases (4 and 15 trim units on either side, both data) | 2.89 ns to 3.54 ns | schematic | sense bench at ss, b8fda07 |
 | the same | 4.00 ns to 4.38 ns | extracted | sense bench at ss, b8fda07, and `.ci/run` at 35bd8b3 |
 | offset after calibration, ten mismatch samples a corner | within 4.1 mV (4.06 mV at sf) at ss, ff, sf and fs | schematic | cal bench at each corner, b8fda07 |
+| the same, at every corner | 47 of 50 samples within 6.8 mV, 3 fs samples fail their bracket check | extracted | `.ci/run` on a clean clone at 35bd8b3 |
 | model's sense time at ss, 50 mV | 3.02 ns, 14.9 % under the transistors' 3.54 ns | model on the schematic | model bench at ss, b8fda07 |
 | signal for an error rate of 1e-6 at ss | 15.9 mV | model on the schematic | model bench at ss, b8fda07 |
 
